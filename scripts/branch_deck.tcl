@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# branch_deck.tcl  Decks of the branch: stimulus, supplies and saved nets
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval branch_deck {
+    variable rf_period     [expr {1.0 / 1.4e9}]
+    variable clk_period    [expr {16 * (1.0 / 1.4e9)}]
+    variable reset_release 50e-9
+    variable edge          50e-12
+    # Von target of +40 mV at the switch node, seen through the sensor's divider
+    variable vref_level    0.010
+}
+
+# Settings of the corner that signoff runs, from its environment.
+proc branch_deck::corner {} {
+    global env
+    foreach name {HEADER NETLIST DIR CORNER VDD VPA VCAS} {
+        if {![info exists env(SIGNOFF_$name)]} {
+            error "branch_deck: SIGNOFF_$name is not set; run the bench through signoff"
+        }
+    }
+    return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        folder $env(SIGNOFF_DIR) corner $env(SIGNOFF_CORNER) \
+        vdd $env(SIGNOFF_VDD) vpa $env(SIGNOFF_VPA) vcas $env(SIGNOFF_VCAS)]
+}
+
+# ngspice lowers the case of sim_args paths, so the logic image is linked into
+# the run folder under a lower-case name.
+proc branch_deck::link_logic {root folder} {
+    set image [file join $root build rtl cal_sar.vvp]
+    if {![file readable $image]} {
+        error "branch_deck: $image is missing; run make first"
+    }
+    set linked [file join $folder cal_sar.vvp]
+    file delete $linked
+    file link -symbolic $linked $image
+}
+
+# rf_in: idle high until start, then a square wave. stops is a list of
+# {time allowed} pairs from which only rise, only fall or both edges pass.
+proc branch_deck::rf_source {vdd start stop_time stops} {
+    variable rf_period
+    variable edge
+    set half [expr {$rf_period / 2.0}]
+    set points [list 0 $vdd]
+    set level 1
+    for {set step 0} {1} {incr step} {
+        set time [expr {$start + $step * $half}]
+        if {$time >= $stop_time} break
+        set allowed both
+        foreach {from kind} $stops {
+            if {$time >= $from} {
+                set allowed $kind
+            }
+        }
+        set next [expr {!$level}]
+        if {$allowed eq "both" || ($allowed eq "rise" && $next) || ($allowed eq "fall" && !$next)} {
+            lappend points $time [expr {$level ? $vdd : 0}] \
+                [expr {$time + $edge}] [expr {$next ? $vdd : 0}]
+            set level $next
+        }
+    }
+    return "vrf rf_source 0 pwl([join $points { }])"
+}
+
+# A deck of the whole branch (code from the search) or of pa_analog with a
+# fixed code. options: vb polarity rf (the rf_source line) stop save code.
+proc branch_deck::deck {root corner kind options} {
+    variable clk_period
+    variable reset_release
+    variable edge
+    variable vref_level
+    dict with options {}
+    set lines [list "* flume-tank $kind run at [dict get $corner corner]"]
+    lappend lines ".include [dict get $corner header]" ".include [dict get $corner netlist]"
+    lappend lines ".include $root/netlist/pa_branch.spice" ".include $root/netlist/board.spice"
+
+    # supplies, bias pins and rf_in through their source resistances
+    lappend lines \
+        "vdd  vdd_source 0 {vdd}"   "rvdd vdd_source vdd 0.2" \
+        "vpa  vpa_source 0 {vpa}"   "rvpa vpa_source vpa 0.05" \
+        "vcas vcas_source 0 {vcas}" "rvcas vcas_source vcas 50" \
+        "vvb  vb_source 0 $vb"      "rvb vb_source vb 1k" \
+        "vref vref_source 0 $vref_level" "rvref vref_source vref 1k" \
+        $rf "rrf rf_source rf_in 50" \
+        "xboard vpa sw out 0 board"
+
+    if {$kind eq "whole"} {
+        lappend lines \
+            {.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["./cal_sar.vvp"] delay=150p} \
+            "vclk clk_source 0 pulse(0 {vdd} 3n $edge $edge [expr {$clk_period / 2 - $edge}] $clk_period)" \
+            "rclk clk_source clk_cal 50" \
+            "vrst rst_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})" \
+            "rrst rst_source rst_n 50" \
+            "vpol pol_source 0 [expr {$polarity ? "{vdd}" : 0}]" "rpol pol_source pol 50" \
+            "xdut rf_in vb vcas vref clk_cal rst_n pol code3 code2 code1 code0 done at_limit sw vdd 0 pa_branch"
+    } else {
+        foreach bit {3 2 1 0} {
+            set high [expr {($code >> $bit) & 1}]
+            lappend lines "vcode$bit code${bit}_source 0 [expr {$high ? "{vdd}" : 0}]" \
+                "rcode$bit code${bit}_source code$bit 50"
+        }
+        lappend lines "vdecide decide_source 0 0" "rdecide decide_source decide 50" \
+            "xana rf_in vb vcas vref code3 code2 code1 code0 decide cmp sw vdd 0 pa_analog"
+    }
+
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "option numdgt=10" \
+        "save [join $save { }]" \
+        "tran 1p $stop 0 2p" \
+        "wrdata @TABLE@ [join $save { }]" \
+        ".endc" ".end"
+    return [join $lines "\n"]
+}

@@ -1,0 +1,323 @@
+# ------------------------------------------------------------------------------
+# branch_figures.tcl  Figures of the whole-branch run and the vb trim
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval branch_figures {
+    # Drain and source of every sg13_hv device that sees the switch node's swing,
+    # and the drain of the sg13_lv switch, as nets of pa_analog; sw is the top's.
+    variable hv_devices {
+        cascode     sw                  xcore.drain_lv
+        bank3_upper xcore.bank3_top     xcore.bank3_mid
+        bank3_lower xcore.bank3_mid     0
+        bank2_upper xcore.bank2_top     xcore.bank2_mid
+        bank2_lower xcore.bank2_mid     0
+        bank1_upper xcore.bank1_top     xcore.bank1_mid
+        bank1_lower xcore.bank1_mid     0
+        bank0_upper xcore.bank0_top     xcore.bank0_mid
+        bank0_lower xcore.bank0_mid     0
+    }
+    variable switch_drain xcore.drain_lv
+    variable load_ohm 20.0
+    # Von counts as settled once every later turn-on lies this close to the final mean.
+    variable settle_band 0.02
+}
+
+# The saved name of a net of pa_analog, whose instance is prefix.
+proc branch_figures::node {prefix net} {
+    if {$net in {0 sw out}} {
+        return [expr {$net eq "0" ? 0 : "v($net)"}]
+    }
+    return "v($prefix.$net)"
+}
+
+proc branch_figures::stress_nodes {prefix} {
+    variable hv_devices
+    variable switch_drain
+    set nodes [list [node $prefix $switch_drain]]
+    foreach {name drain source} $hv_devices {
+        foreach net [list $drain $source] {
+            set node [node $prefix $net]
+            if {$node ne "0" && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
+}
+
+# ---------------------------------------------------------------- vb trim
+
+# Bracketed search of vb for a target duty, regula falsi with the Illinois
+# step; the count of simulations is bounded by max_steps.
+proc branch_figures::trim {duty_of target low high tolerance max_steps} {
+    set duty_low [uplevel #0 [list $duty_of $low]]
+    set duty_high [uplevel #0 [list $duty_of $high]]
+    set steps 2
+    set error_low [expr {$duty_low - $target}]
+    set error_high [expr {$duty_high - $target}]
+    if {$error_low * $error_high > 0} {
+        error "trim: duty runs from $duty_low to $duty_high over vb $low to $high and never reaches $target"
+    }
+    set best_vb $low
+    set best_duty $duty_low
+    if {abs($error_high) < abs($error_low)} {
+        set best_vb $high
+        set best_duty $duty_high
+    }
+    set last_side ""
+    while {abs($best_duty - $target) > $tolerance} {
+        if {$steps >= $max_steps} {
+            error "trim: duty $best_duty at vb $best_vb after $steps runs, still outside $target +- $tolerance"
+        }
+        set vb [expr {$low - $error_low * ($high - $low) / ($error_high - $error_low)}]
+        set duty [uplevel #0 [list $duty_of $vb]]
+        incr steps
+        set error [expr {$duty - $target}]
+        if {abs($error) < abs($best_duty - $target)} {
+            set best_vb $vb
+            set best_duty $duty
+        }
+        if {$error * $error_low > 0} {
+            set low $vb
+            set error_low $error
+            if {$last_side eq "low"} {
+                set error_high [expr {$error_high / 2.0}]
+            }
+            set last_side low
+        } else {
+            set high $vb
+            set error_high $error
+            if {$last_side eq "high"} {
+                set error_low [expr {$error_low / 2.0}]
+            }
+            set last_side high
+        }
+    }
+    return [dict create vb $best_vb duty $best_duty steps $steps]
+}
+
+# ---------------------------------------------------------------- steady state
+
+proc branch_figures::mean {values} {
+    if {[llength $values] == 0} {
+        error "branch_figures: mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc branch_figures::inside {values start stop} {
+    set kept {}
+    foreach value $values {
+        if {$value >= $start && $value <= $stop} {
+            lappend kept $value
+        }
+    }
+    return $kept
+}
+
+# The last crossing before each reference time.
+proc branch_figures::last_before {crossings reference} {
+    set found {}
+    foreach crossing $crossings {
+        if {$crossing < $reference} {
+            set found $crossing
+        } else {
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "branch_figures: no crossing before $reference"
+    }
+    return $found
+}
+
+proc branch_figures::first_after {crossings reference} {
+    foreach crossing $crossings {
+        if {$crossing > $reference} {
+            return $crossing
+        }
+    }
+    error "branch_figures: no crossing after $reference"
+}
+
+# Mean power drawn from a source: ngspice's branch current flows into the source's
+# positive node, so a supply that delivers power has a negative current.
+proc branch_figures::supply_power {times volts current start stop} {
+    return [expr {-$volts * [waves::average $times $current $start $stop]}]
+}
+
+proc branch_figures::code_at {table time level} {
+    set times [waves::column $table time]
+    set code 0
+    foreach bit {3 2 1 0} {
+        set volts [waves::value_at $times [waves::column $table v(code$bit)] $time]
+        set code [expr {2 * $code + ($volts > $level)}]
+    }
+    return $code
+}
+
+# Switching, power and stress figures of a steady run. settings: prefix (the
+# pa_analog instance), vdd vpa vcas vb window_start window_stop.
+proc branch_figures::steady {table settings} {
+    variable load_ohm
+    dict with settings {}
+    set level [expr {$vdd / 2.0}]
+    set times [waves::column $table time]
+    set gate [waves::column $table [node $prefix gate]]
+    set sw [waves::column $table v(sw)]
+
+    # turn-on and Von
+    set turn_ons [waves::crossings $times $gate $level rise]
+    set window_ons [inside $turn_ons $window_start $window_stop]
+    if {[llength $window_ons] < 4} {
+        error "branch_figures: only [llength $window_ons] turn-ons in the window"
+    }
+    set von [lmap time $window_ons {waves::value_at $times $sw $time}]
+    set von_mean [mean $von]
+    set delta 2e-12
+    set slopes [lmap time $window_ons {
+        expr {([waves::value_at $times $sw [expr {$time + $delta}]] -
+               [waves::value_at $times $sw [expr {$time - $delta}]]) / (2 * $delta)}
+    }]
+
+    # sampler and strobe timing
+    set samp_falls [waves::crossings $times [waves::column $table [node $prefix samp_n]] $level fall]
+    set skews [lmap time $window_ons {expr {$time - [last_before $samp_falls $time]}}]
+    set gate_falls [waves::crossings $times $gate $level fall]
+    set strobe [waves::column $table [node $prefix strobe]]
+    set strobe_rises [inside [waves::crossings $times $strobe $level rise] $window_start $window_stop]
+    set strobe_falls [waves::crossings $times $strobe $level fall]
+    set on_margins {}
+    set off_margins {}
+    foreach rise $strobe_rises {
+        set fall [first_after $strobe_falls $rise]
+        lappend on_margins [expr {$rise - [last_before $turn_ons $rise]}]
+        lappend off_margins [expr {[first_after $gate_falls $fall] - $fall}]
+    }
+    if {[llength $on_margins] == 0} {
+        error "branch_figures: no strobe in the window"
+    }
+
+    # powers
+    set out [waves::column $table v(out)]
+    set load_power [lmap volts $out {expr {$volts * $volts / $load_ohm}}]
+    set p_out [waves::average $times $load_power $window_start $window_stop]
+    set p_pa [supply_power $times $vpa [waves::column $table i(vpa)] $window_start $window_stop]
+    set p_drv [supply_power $times $vdd [waves::column $table i(vdd)] $window_start $window_stop]
+    set p_cas [supply_power $times $vcas [waves::column $table i(vcas)] $window_start $window_stop]
+    set p_vb [supply_power $times $vb [waves::column $table i(vvb)] $window_start $window_stop]
+    set rf_power [lmap volts [waves::column $table v(rf_in)] current [waves::column $table i(vrf)] {
+        expr {-$volts * $current}
+    }]
+    set p_rf [waves::average $times $rf_power $window_start $window_stop]
+    if {$p_pa <= 0 || $p_out <= 0} {
+        error "branch_figures: no power reached the load (pa $p_pa W, load $p_out W)"
+    }
+    set p_total [expr {$p_pa + $p_drv + $p_cas + $p_vb}]
+
+    return [dict merge [stress $table $prefix] [dict create \
+        pout_dbm          [expr {10.0 * log10($p_out / 1e-3)}] \
+        de_pct            [expr {100.0 * $p_out / $p_pa}] \
+        von_mv            [expr {1000.0 * $von_mean}] \
+        vsw_on_abs_mv     [expr {1000.0 * abs($von_mean)}] \
+        von_spread_mv     [expr {1000.0 * ([tcl::mathfunc::max {*}$von] - [tcl::mathfunc::min {*}$von])}] \
+        von_slope_v_ns    [expr {[mean $slopes] * 1e-9}] \
+        ptotal_mw         [expr {1e3 * $p_total}] \
+        ppa_mw            [expr {1e3 * $p_pa}] \
+        pdrv_mw           [expr {1e3 * $p_drv}] \
+        prf_in_mw         [expr {1e3 * $p_rf}] \
+        pae_pct           [expr {100.0 * ($p_out - $p_rf) / ($p_pa + $p_drv)}] \
+        skew_ps           [expr {1e12 * [mean $skews]}] \
+        strobe_on_margin_ps  [expr {1e12 * [tcl::mathfunc::min {*}$on_margins]}] \
+        strobe_off_margin_ps [expr {1e12 * [tcl::mathfunc::min {*}$off_margins]}]]]
+}
+
+# Peak drain-source voltages over the whole run, from t = 0.
+proc branch_figures::stress {table prefix} {
+    variable hv_devices
+    variable switch_drain
+    set times [waves::column $table time]
+    set vds_hv 0.0
+    foreach {name drain source} $hv_devices {
+        set drain_volts [waves::column $table [node $prefix $drain]]
+        if {$source eq "0"} {
+            set difference [lmap volts $drain_volts {expr {abs($volts)}}]
+        } else {
+            set source_volts [waves::column $table [node $prefix $source]]
+            set difference [lmap d $drain_volts s $source_volts {expr {abs($d - $s)}}]
+        }
+        set vds_hv [expr {max($vds_hv, [waves::peak $times $difference])}]
+    }
+    set switch_volts [lmap volts [waves::column $table [node $prefix $switch_drain]] {expr {abs($volts)}}]
+    return [dict create \
+        vds_hv_peak_v $vds_hv \
+        vds_sw_peak_v [waves::peak $times $switch_volts] \
+        sw_peak_v     [waves::peak $times [waves::column $table v(sw)]]]
+}
+
+# Calibration figures: code, margin, at_limit and the settling time, which ends
+# when done has risen and every later Von lies within the band of the final mean.
+# settings: as steady, with reset_release.
+proc branch_figures::calibration {table settings von_final} {
+    variable settle_band
+    dict with settings {}
+    set level [expr {$vdd / 2.0}]
+    set times [waves::column $table time]
+    set done_rises [inside [waves::crossings $times [waves::column $table v(done)] $level rise] \
+        $reset_release [lindex $times end]]
+    if {[llength $done_rises] == 0} {
+        error "branch_figures: done never rose after reset release"
+    }
+    set done_time [lindex $done_rises 0]
+    set settled $done_time
+    set sw [waves::column $table v(sw)]
+    set turn_ons [waves::crossings $times [waves::column $table [node $prefix gate]] $level rise]
+    foreach time [inside $turn_ons $done_time $window_stop] {
+        if {abs([waves::value_at $times $sw $time] - $von_final) > $settle_band} {
+            set settled $time
+        }
+    }
+    set code [code_at $table $window_stop $level]
+    set at_limit [waves::value_at $times [waves::column $table v(at_limit)] $window_stop]
+    return [dict create \
+        cal_settle_ns [expr {1e9 * ($settled - $reset_release)}] \
+        done_ns       [expr {1e9 * ($done_time - $reset_release)}] \
+        code          $code \
+        code_margin   [expr {min($code, 15 - $code)}] \
+        at_limit      [expr {$at_limit > $level}]]
+}
+
+proc branch_figures::measure {table settings} {
+    set figures [steady $table $settings]
+    set von_final [expr {[dict get $figures von_mv] / 1000.0}]
+    return [dict merge $figures [calibration $table $settings $von_final]]
+}
+
+# Where Von against code crosses the target: the count of crossings, the first
+# code at or above it, and whether every code up to two below that one lies
+# dip under the target, as the search needs.
+proc branch_figures::crossing {von_by_code target dip} {
+    set crossings 0
+    set first -1
+    set previous ""
+    foreach {code von} [lsort -stride 2 -integer -index 0 $von_by_code] {
+        if {$previous ne "" && ($previous < $target) != ($von < $target)} {
+            incr crossings
+        }
+        if {$von >= $target && $first < 0} {
+            set first $code
+        }
+        set previous $von
+    }
+    if {$first < 0} {
+        return [dict create crossings $crossings crossing_code -1 dip_ok 0]
+    }
+    set dip_ok 1
+    foreach {code von} $von_by_code {
+        if {$code <= $first - 2 && $von > $target - $dip} {
+            set dip_ok 0
+        }
+    }
+    return [dict create crossings $crossings crossing_code $first dip_ok $dip_ok]
+}
