@@ -13,8 +13,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 IMAGE    := build/rtl/cal_sar.vvp
 
-.PHONY: all netlists rtl test check signoff branch duty35 offset qsweep \
-        branch-rf-late code-sweep clean
+BENCHES := branch duty35 offset qsweep branch-rf-late code-sweep \
+           driver-duty cascode-ron core-sweep strobe-phase
+
+.PHONY: all netlists rtl test check signoff clean $(BENCHES)
 
 all: netlists rtl
 
@@ -50,7 +52,7 @@ signoff: all
 check: all test signoff
 
 # ---------------------------------------------------------------- benches at one corner
-branch duty35 offset qsweep branch-rf-late code-sweep: all
+$(BENCHES): all
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
 
 build:

@@ -72,6 +72,7 @@ proc branch_deck::deck {root corner kind options} {
     variable edge
     variable vref_level
     dict with options {}
+    set save [lsort -unique $save]
     set lines [list "* flume-tank $kind run at [dict get $corner corner]"]
     lappend lines ".include [dict get $corner header]" ".include [dict get $corner netlist]"
     lappend lines ".include $root/netlist/pa_branch.spice" ".include $root/netlist/board.spice"
@@ -84,7 +85,7 @@ proc branch_deck::deck {root corner kind options} {
         "vvb  vb_source 0 $vb"      "rvb vb_source vb 1k" \
         "vref vref_source 0 $vref_level" "rvref vref_source vref 1k" \
         $rf "rrf rf_source rf_in 50" \
-        "xboard vpa sw out 0 board"
+        "xboard vpa sw out board" "rload out 0 {rload}"
 
     if {$kind eq "whole"} {
         lappend lines \
@@ -105,10 +106,12 @@ proc branch_deck::deck {root corner kind options} {
             "xana rf_in vb vcas vref code3 code2 code1 code0 decide cmp sw vdd 0 pa_analog"
     }
 
+    # A 10 ps step bound with trtol 10 moved Von by 11 mV and the PA current by
+    # 0.6% against 5 ps with the default trtol, for three quarters of the time.
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=10" \
         "save [join $save { }]" \
-        "tran 1p $stop 0 2p" \
+        "tran 10p $stop" \
         "wrdata @TABLE@ [join $save { }]" \
         ".endc" ".end"
     return [join $lines "\n"]

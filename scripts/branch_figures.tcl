@@ -7,17 +7,17 @@ namespace eval branch_figures {
     # Drain and source of every sg13_hv device that sees the switch node's swing,
     # and the drain of the sg13_lv switch, as nets of pa_analog; sw is the top's.
     variable hv_devices {
-        cascode     sw                  xcore.drain_lv
-        bank3_upper xcore.bank3_top     xcore.bank3_mid
-        bank3_lower xcore.bank3_mid     0
-        bank2_upper xcore.bank2_top     xcore.bank2_mid
-        bank2_lower xcore.bank2_mid     0
-        bank1_upper xcore.bank1_top     xcore.bank1_mid
-        bank1_lower xcore.bank1_mid     0
-        bank0_upper xcore.bank0_top     xcore.bank0_mid
-        bank0_lower xcore.bank0_mid     0
+        cascode     sw                xcore.inner
+        bank3_upper xcore.bank_top3   xcore.bank_mid3
+        bank3_lower xcore.bank_mid3   0
+        bank2_upper xcore.bank_top2   xcore.bank_mid2
+        bank2_lower xcore.bank_mid2   0
+        bank1_upper xcore.bank_top1   xcore.bank_mid1
+        bank1_lower xcore.bank_mid1   0
+        bank0_upper xcore.bank_top0   xcore.bank_mid0
+        bank0_lower xcore.bank_mid0   0
     }
-    variable switch_drain xcore.drain_lv
+    variable switch_drain xcore.inner
     variable load_ohm 20.0
     # Von counts as settled once every later turn-on lies this close to the final mean.
     variable settle_band 0.02
@@ -132,6 +132,19 @@ proc branch_figures::last_before {crossings reference} {
     return $found
 }
 
+proc branch_figures::nearest {crossings reference} {
+    if {[llength $crossings] == 0} {
+        error "branch_figures: no crossing near $reference"
+    }
+    set best [lindex $crossings 0]
+    foreach crossing $crossings {
+        if {abs($crossing - $reference) < abs($best - $reference)} {
+            set best $crossing
+        }
+    }
+    return $best
+}
+
 proc branch_figures::first_after {crossings reference} {
     foreach crossing $crossings {
         if {$crossing > $reference} {
@@ -183,17 +196,19 @@ proc branch_figures::steady {table settings} {
 
     # sampler and strobe timing
     set samp_falls [waves::crossings $times [waves::column $table [node $prefix samp_n]] $level fall]
-    set skews [lmap time $window_ons {expr {$time - [last_before $samp_falls $time]}}]
+    set skews [lmap time $window_ons {expr {$time - [nearest $samp_falls $time]}}]
     set gate_falls [waves::crossings $times $gate $level fall]
     set strobe [waves::column $table [node $prefix strobe]]
     set strobe_rises [inside [waves::crossings $times $strobe $level rise] $window_start $window_stop]
     set strobe_falls [waves::crossings $times $strobe $level fall]
     set on_margins {}
     set off_margins {}
+    # Margins are signed: a strobe that outlasts its on-time gives a negative
+    # margin to turn-off, measured against the turn-off that ends that on-time.
     foreach rise $strobe_rises {
         set fall [first_after $strobe_falls $rise]
         lappend on_margins [expr {$rise - [last_before $turn_ons $rise]}]
-        lappend off_margins [expr {[first_after $gate_falls $fall] - $fall}]
+        lappend off_margins [expr {[first_after $gate_falls $rise] - $fall}]
     }
     if {[llength $on_margins] == 0} {
         error "branch_figures: no strobe in the window"

@@ -18,7 +18,11 @@ proc spice_run::run {folder name deck} {
     puts $channel [string map [list @TABLE@ $table_path] $deck]
     close $channel
 
+    # Relative paths in the deck, such as the logic image, resolve in the run folder.
+    set here [pwd]
+    cd $folder
     set status [catch {exec ngspice -b $deck_path >& $log_path} message]
+    cd $here
     set log [read_text $log_path]
     foreach line [split $log \n] {
         if {[regexp $failure_pattern $line]} {

@@ -25,14 +25,15 @@ proc ramp_square {phase high} {
 }
 
 proc synthetic_run {args} {
-    set options [dict merge {early_offset 0.0 bank1_upper 1.5 drop {} done_at 30e-9} $args]
+    set options [dict merge {early_offset 0.0 bank1_upper 1.5 drop {} done_at 30e-9 samp_lead 20e-12 \
+        strobe_width 100e-12} $args]
     set period 1e-9
     set pi [expr {acos(-1)}]
     set names {time v(xdut.xana.gate) v(sw) v(out) v(xdut.xana.samp_n) v(xdut.xana.strobe)
         v(code3) v(code2) v(code1) v(code0) v(done) v(at_limit)
-        i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in) v(xdut.xana.xcore.drain_lv)}
+        i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in) v(xdut.xana.xcore.inner)}
     foreach bit {3 2 1 0} {
-        lappend names v(xdut.xana.xcore.bank${bit}_top) v(xdut.xana.xcore.bank${bit}_mid)
+        lappend names v(xdut.xana.xcore.bank_top${bit}) v(xdut.xana.xcore.bank_mid${bit})
     }
     set table [dict create]
     foreach name $names {
@@ -46,8 +47,10 @@ proc synthetic_run {args} {
         dict set row v(xdut.xana.gate) [ramp_square $phase 500e-12]
         dict set row v(sw) [expr {-0.9 + $offset + cos(2 * $pi * $time / $period)}]
         dict set row v(out) [expr {0.9 * sin(2 * $pi * $time / $period)}]
-        dict set row v(xdut.xana.samp_n) [expr {1.2 - [ramp_square [expr {fmod($time + 20e-12, $period)}] 500e-12]}]
-        dict set row v(xdut.xana.strobe) [ramp_square [expr {fmod($time - 200e-12 + $period, $period)}] 100e-12]
+        set lead [dict get $options samp_lead]
+        dict set row v(xdut.xana.samp_n) [expr {1.2 - [ramp_square [expr {fmod($time + $lead + $period, $period)}] 500e-12]}]
+        dict set row v(xdut.xana.strobe) [ramp_square [expr {fmod($time - 200e-12 + $period, $period)}] \
+            [dict get $options strobe_width]]
         foreach bit {3 2 1 0} level {1.2 0 0 1.2} {
             dict set row v(code$bit) $level
         }
@@ -59,11 +62,11 @@ proc synthetic_run {args} {
         dict set row i(vvb) 0.0
         dict set row i(vrf) -0.001
         dict set row v(rf_in) 0.6
-        dict set row v(xdut.xana.xcore.drain_lv) 1.0
+        dict set row v(xdut.xana.xcore.inner) 1.0
         foreach bit {3 2 1 0} {
             set upper [expr {$bit == 1 ? [dict get $options bank1_upper] : 1.5}]
-            dict set row v(xdut.xana.xcore.bank${bit}_mid) 0.5
-            dict set row v(xdut.xana.xcore.bank${bit}_top) [expr {0.5 + $upper}]
+            dict set row v(xdut.xana.xcore.bank_mid${bit}) 0.5
+            dict set row v(xdut.xana.xcore.bank_top${bit}) [expr {0.5 + $upper}]
         }
         foreach name $names {
             dict lappend table $name [dict get $row $name]
@@ -122,6 +125,15 @@ test skew {samp_n falls 20 ps ahead of the gate} -body {
     figure skew_ps 1
 } -result 20.0
 
+test strobe-past-turn-off {a strobe ending 30 ps after turn-off has a margin of -30 ps} -body {
+    set late [branch_figures::measure [synthetic_run strobe_width 330e-12] $settings]
+    format %.1f [dict get $late strobe_off_margin_ps]
+} -result -30.0
+
+test skew-late {samp_n falling 8 ps after the gate reads -8 ps, not a period less 8} -body {
+    format %.1f [dict get [branch_figures::measure [synthetic_run samp_lead -8e-12] $settings] skew_ps]
+} -result -8.0
+
 test strobe-margins {strobe 200 ps after turn-on, 200 ps before turn-off} -body {
     list [figure strobe_on_margin_ps 1] [figure strobe_off_margin_ps 1]
 } -result {200.0 200.0}
@@ -157,8 +169,8 @@ test stress-bank-worst {a bank switch at 3.1 V beats the cascode's 2.9 V} -body 
 } -result 3.10
 
 test stress-missing-node {a table without a stress node fails} -body {
-    branch_figures::measure [synthetic_run drop v(xdut.xana.xcore.bank2_mid)] $settings
-} -returnCodes error -match glob -result {*no column v(xdut.xana.xcore.bank2_mid)}
+    branch_figures::measure [synthetic_run drop v(xdut.xana.xcore.bank_mid2)] $settings
+} -returnCodes error -match glob -result {*no column v(xdut.xana.xcore.bank_mid2)}
 
 # ---------------------------------------------------------------- code sweep
 
