@@ -54,6 +54,15 @@ At ss and 85 C the rf_in-to-gate delay is longer than at tt (330 ps there), and
 the strobe and samp_n measures picked up the previous cycle's edges, giving a
 false margin of -560 ps. The measures now start from the gate's turn-on edge.
 
+1.7 Runt strobe in the branch
+-----------------------------
+In the first whole-branch run at tt the strobe peaked at 0.80 V with the
+comparator's clock gates as its load, the enable retiming never clocked, and the
+search kept every bit: code 15 with Von at +1.27 V. The strobe's delay inverters
+are now 0.22 um long, its NAND 2 um wide and its output inverter 10/5 um, and
+the strobe reaches the rail; the next branch run ended at code 0 as Von above
+the target at every code requires.
+
 2 Switch, cascode and bank
 ==========================
 
@@ -172,11 +181,21 @@ run looked for the image in the project's root and ran on without logic. The
 bench now runs ngspice in its run folder, where the image is linked, and fails
 on the message.
 
-4.3 Branch bench too slow
--------------------------
+4.3 Skew and strobe margins read the wrong cycle
+-----------------------------------------------
+When samp_n fell after the gate's crossing, the skew measure took the previous
+cycle's edge and printed 706 ps instead of -8 ps. At 35% duty a strobe that
+outlasted its on-time gave a margin of 702 ps against the next turn-off. Both
+are signed now, against the nearest samp_n edge and the turn-off that ends the
+strobe's own on-time, and each case has a test.
+
+4.4 Branch bench too slow (open)
+--------------------------------
 With a 2 ps step bound and reltol 1e-4 the whole branch took more than 25
-minutes of one core at tt and timed out. A 5 ps bound and the default reltol
-halved the step count, and the steady-state window now ends at 305 ns.
+minutes of one core at tt and timed out. A 10 ps step bound, trtol 10, the
+default reltol and a 20 ns window ending at 282 ns bring it to 13.8 minutes,
+still over the 8-minute budget. Most of the rest is the 238 transistors
+evaluated at every step.
 
 5 Open at the slow corners
 ==========================
@@ -187,3 +206,9 @@ single NOR that makes samp_n does not track the three-stage taper. Feeding it
 from the second taper stage made samp_n late by 16 to 33 ps at tt. At 35% duty
 the strobe rises at about 55% of the on-time at ss and falls only 0.4 ps before
 turn-off at 85 C. Both are work for the corner stage.
+
+In the first sign-off run the vb trim at slow_hot and slow_cold stopped at its
+first point: with vb at 0 V the stretch stage never released at ss, and the gate
+stayed high for the whole run, so the switch was held on. The duty measure now
+reads a level that never crosses as 0% or 100%, so the trim goes on, but the
+hazard stays open: a vb pin at 0 V at the slow corners holds the switch on.

@@ -36,14 +36,20 @@ The table lists the findings of the first review.
      - blocker
      - One budget for all code-0 capacitance with 0.1 pF kept for layout; bank
        on/off ratio of at least 3 with the bank gates at vcas
-     - @R1@
+     - qsweep.sp, tt: q 1.335 at code 0 and 1.026 at code 15, Csw 2.588 and
+       4.381 pF; with 0.1 pF added for layout q at code 0 is 1.310 by hand
+       from the same Csw. Bank on/off ratio 3.41, least bank Q 23.1. Met at tt
+       on the schematic; extraction is left for the layout stage
    * - R2
      - Cascode resistance against switch-node capacitance: 3 ohm cascode,
        slow_hot output power near 11 dBm
      - blocker
      - Feed coil near 2.8 nH so that Csw spans 2.73 to 4.19 pF and a cascode
        near 1 ohm fits
-     - @R2@
+     - cascode_ron.sp, tt: cascode 0.831 ohm and 1.547 pF (1.29 ps), switch
+       0.313 ohm, pair 1.152 ohm against 1.2 ohm. Branch at slow_hot:
+       11.25 dBm and 40.0% (branch, slow_hot), inside the rows with 0.25 dB
+       of margin before layout
    * - R3
      - ZVS crossing lost to duty error, bank loss and corners; search ends at
        0000 with Von near +0.3 V
@@ -51,42 +57,62 @@ The table lists the findings of the first review.
      - Network of R2 with a Von dip near -0.5 V in the ideal-switch
        calculation, duty trimmed to 50.0 +- 0.3%, crossing at least two codes
        from either end
-     - @R3@
+     - core_sweep.sp, tt, 49.5, 50.0 and 50.5% duty, and slow_hot at 50%: Von
+       runs from +0.44 V at code 0 to +1.34 V at code 15 with no crossing and
+       no dip. Open, see F1
    * - R4
      - Von error budget summed to 125 mV
      - major
      - Target half a code step above zero (+40 mV at SW), skew within 10 ps
-     - @R4@
+     - branch, tt: Von +454 mV at the calibrated code 0, turn-on slope
+       -4.9 V/ns, samp_n 3.1 ps ahead of the gate. The budget cannot close
+       while F1 leaves no crossing
    * - R5
      - Single-ended sampler pedestal of about 110 mV at SW
      - major
      - vref sampled by an identical switch onto an identical hold capacitor
        with the same samp_n
-     - @R5@
+     - offset.sp, tt without mismatch: -9 mV at SW. Mean of the 16 samples
+       that flip: -27 mV. fast_cold -15 mV (scratch corner copy of the deck);
+       slow_hot: the comparator does not decide. Open, see F2
    * - R6
      - Comparator strobe drifts out of the on-time over corners
      - major
      - Strobe is the driver's own pulse inside the on-time, enabled by decide,
        and the decision is registered later
-     - @R6@
+     - branch, tt: strobe 109 ps after turn-on and 70 ps before turn-off.
+       slow_cold: 151 ps after turn-on but 33 ps past turn-off, and slow_hot
+       62 ps past it, so the comparator can decide after the samplers reopen.
+       Open for the corner stage. duty35, tt: strobe 85 ps after turn-on but
+       12 ps past turn-off (fast_hot and fast_cold: 38 and 61 ps before it).
+       Open: at 35% duty the widened strobe outlasts the on-time at tt
    * - R7
      - Switch held on while rf_in is static, SW near 10.7 V at the first
        turn-off
      - major
      - The driver's on-time is a one-shot from rf_in's rising edge, so a static
        rf_in at either level holds the switch off
-     - @R7@
+     - Every branch run holds rf_in high for its first 20 ns and takes the
+       peaks from t = 0. tt: 2.83 V on the hv devices, 1.05 V on the switch.
+       fast_cold (sign-off run): 3.22 V on the hv devices, 1.12 V on the
+       switch, both inside their rows
    * - R8
      - RF late or absent at reset release, search ends silently at 0000
      - major
      - at_limit rises with done at code 0 or 15; the datasheet requires 20 ns
        of RF before reset release
-     - @R8@
+     - branch_rf_late, fast_cold: with no strobe during the search the
+       comparator is never clocked, the SR latch keeps its power-up state and
+       the search ends at code 12 with at_limit low, silently. Open: the
+       comparator's latch must be preset to "above target" when decide rises,
+       so that a search with no strobe ends at 0000 with at_limit high
    * - R9
      - 35% duty search runs the wrong way
      - major
      - Input pol inverts the decision for the 35% setting
-     - @R9@
+     - duty35, tt: pol high, the search ends at code 15 with at_limit high,
+       drain efficiency 43.2% (stretch row met at tt). The 35% code sweep that
+       names the best-efficiency code is not run yet, so the check is open
 
 3 Second review
 ===============
@@ -109,7 +135,11 @@ The second review worked three cases through the plan. The table lists them.
      - decide is cleared on clk_cal's falling edge, and the comparator retimes
        decide through two flip-flops clocked on strobe's falling edge, so only
        whole strobes reach it
-     - @S1@
+     - strobe_phase.sp, tt: enable switched at eight phases of one RF period,
+       0 wrong decisions and 0 cut strobes (36 clock pulses, shortest 192 ps,
+       all whole). In the branch run decide is high for half a clk_cal period
+       (5.71 ns). At ss, 1.08 V, 85 C a scratch corner copy gave 4 wrong
+       decisions; open for the corner stage
    * - S2
      - RF stops with the switch on, the activity detector acts a period late
        and SW heads for 7 V
@@ -117,14 +147,19 @@ The second review worked three cases through the plan. The table lists them.
      - The driver ends every on-time after the width set by vb, whatever rf_in
        does; the branch bench stops rf_in high and then low inside the
        peak-voltage window
-     - @S2@
+     - Every branch run stops rf_in high at 282 ns and low at 288 ns, inside
+       the peak window; tt: 2.83 V hv, 1.05 V switch. driver_duty.sp (scratch
+       corner copies): the last on-time is at most 8.8 ps longer than a normal
+       one, at ss and 85 C
    * - S3
      - The Von budget omits random offset, so a part inside the offset row can
        miss 120 mV
      - major
      - Random offset is a term of the Von budget, and the comparator is sized
        for it
-     - @S3@
+     - Open: the offset row is unmet (F2), so the random term cannot be
+       budgeted yet, and the branch with the offset bench's worst seeds is not
+       run
 
 4 Findings of the first cut
 ===========================
@@ -150,11 +185,14 @@ built.
      - None yet. Five changes inside pa_core and the board were simulated and
        none reaches the row (see the records of attempts). The candidates left
        are an active, timed cascode gate drive, or another device stack
-     - @F1@
+     - core_sweep.sp, tt: +0.44 V at code 0; five attempts in the records of
+       attempts, best +0.25 V at 11.5 dBm and 36.9%. Branch, tt: code 0,
+       at_limit high, Von +454 mV
    * - F2
      - The double-tail comparator gains only about 2 before its latch decides,
        so latch mismatch reaches the input almost undivided
      - blocker
      - None yet. A static preamplifier (gain 3 to 4) was simulated and did not
        reach the row; a second gain stage or a larger latch is the next step
-     - @F2@
+     - offset.sp, 20 samples at tt: 9 within 60 mV, 7 outside (worst
+       +143 mV), 4 with no flip

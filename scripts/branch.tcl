@@ -40,14 +40,9 @@ set rf_stops {282e-9 rise 285e-9 both 288e-9 fall}
 set rf_start [expr {$option(rf) eq "late" ? $release + 150e-9 : 20e-9}]
 
 # ---------------------------------------------------------------- vb trim
-# The driver runs with its loads in place, code 1000 and no search, for 8 ns.
 proc trim_duty {vb} {
-    global root corner folder vdd
-    set options [dict create vb $vb polarity 0 code 8 stop 9e-9 save {v(xana.gate)} \
-        rf [branch_deck::rf_source $vdd 1e-9 9e-9 {}]]
-    set table [spice_run::run $folder trim [branch_deck::deck $root $corner fixed $options]]
-    return [waves::duty [waves::column $table time] [waves::column $table v(xana.gate)] \
-        [expr {$vdd / 2}] 4e-9 9e-9]
+    global root corner
+    return [branch_deck::gate_duty $root $corner $vb]
 }
 
 set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 10]

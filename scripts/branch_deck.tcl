@@ -116,3 +116,18 @@ proc branch_deck::deck {root corner kind options} {
         ".endc" ".end"
     return [join $lines "\n"]
 }
+
+# A run of pa_analog with a fixed code and rf_in running from 1 ns to stop.
+proc branch_deck::fixed_run {root corner name vb code stop save} {
+    set rf [rf_source [dict get $corner vdd] 1e-9 $stop {}]
+    set options [dict create vb $vb polarity 0 code $code stop $stop save $save rf $rf]
+    return [spice_run::run [dict get $corner folder] $name [deck $root $corner fixed $options]]
+}
+
+# Duty at the switch gate with the driver's loads in place, code 1000 and no
+# search, over the last 5 ns of a 9 ns run.
+proc branch_deck::gate_duty {root corner vb} {
+    set table [fixed_run $root $corner trim $vb 8 9e-9 {v(xana.gate)}]
+    return [waves::duty [waves::column $table time] [waves::column $table v(xana.gate)] \
+        [expr {[dict get $corner vdd] / 2}] 4e-9 9e-9]
+}

@@ -26,25 +26,15 @@ if {$codes eq ""} {
 
 set root [pwd]
 set corner [branch_deck::corner]
-set folder [dict get $corner folder]
 set vdd [dict get $corner vdd]
 set target 0.040
 set dip 0.080
 set stop_time 24e-9
 set prefix xana
 
-proc fixed_run {name vb code stop save} {
-    global root corner folder vdd
-    set options [dict create vb $vb polarity 0 code $code stop $stop save $save \
-        rf [branch_deck::rf_source $vdd 1e-9 $stop {}]]
-    return [spice_run::run $folder $name [branch_deck::deck $root $corner fixed $options]]
-}
-
 proc trim_duty {vb} {
-    global vdd
-    set table [fixed_run trim $vb 8 13e-9 {v(xana.gate)}]
-    return [waves::duty [waves::column $table time] [waves::column $table v(xana.gate)] \
-        [expr {$vdd / 2}] 5e-9 13e-9]
+    global root corner
+    return [branch_deck::gate_duty $root $corner $vb]
 }
 
 set save [concat {v(sw) v(out)} [lmap net {gate samp_n strobe} {branch_figures::node $prefix $net}] \
@@ -58,7 +48,7 @@ foreach duty $option(duties) {
     puts [format "duty_%s_pct = %.4f" $tag [expr {100 * [dict get $trim duty]}]]
     set von_by_code {}
     foreach code $codes {
-        set table [fixed_run sweep_${tag}_$code $vb $code $stop_time $save]
+        set table [branch_deck::fixed_run $root $corner sweep_${tag}_$code $vb $code $stop_time $save]
         set figures [branch_figures::steady $table [dict create prefix $prefix vdd $vdd \
             vpa [dict get $corner vpa] vcas [dict get $corner vcas] vb $vb \
             window_start 16e-9 window_stop $stop_time]]

@@ -157,6 +157,22 @@ proc waves::duty {times values level start stop} {
     }
     set falls [crossings $times $values $level fall]
     if {[llength $rises] < 2} {
+        # A level never crossed in the window is a duty of 0 or 1.
+        set inside {}
+        foreach time $times value $values {
+            if {$time >= $start && $time <= $stop} {
+                lappend inside $value
+            }
+        }
+        set edges 0
+        foreach time [crossings $times $values $level both] {
+            if {$time >= $start && $time <= $stop} {
+                incr edges
+            }
+        }
+        if {[llength $inside] > 1 && $edges == 0} {
+            return [expr {[lindex $inside 0] > $level ? 1.0 : 0.0}]
+        }
         error "waves: fewer than two rising crossings of $level in $start to $stop"
     }
     set high 0.0

@@ -130,8 +130,20 @@ test duty-seventy {a 70% square wave reads 70%} -body {
     format %.3f [waves::duty $times $values 0.5 0.5e-9 6e-9]
 } -result 0.700
 
-test duty-static {a static level has no duty} -body {
-    waves::duty {0 1e-9 2e-9} {1 1 1} 0.5 0 2e-9
+test duty-static-low {a level that stays below has a duty of 0} -body {
+    waves::duty {0 1e-9 2e-9} {0.2 0.4 0.1} 0.5 0 2e-9
+} -result 0.0
+
+test duty-static-high {a level that stays above has a duty of 1} -body {
+    waves::duty {0 1e-9 2e-9} {0.8 0.9 0.7} 0.5 0 2e-9
+} -result 1.0
+
+test duty-high-after-an-edge {a level that rose before the window and stays high has a duty of 1} -body {
+    waves::duty {0 1e-9 2e-9 3e-9 4e-9} {0 1 1 1 1} 0.5 2e-9 4e-9
+} -result 1.0
+
+test duty-one-edge {a single edge in the window is no duty} -body {
+    waves::duty {0 1e-9 2e-9} {0 0 1} 0.5 0 2e-9
 } -returnCodes error -match glob -result {*fewer than two rising*}
 
 test pulse-widths {pulse widths of a 25% wave are a quarter period} -body {

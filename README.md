@@ -31,9 +31,10 @@ operate together, but two binding rows are unmet by design and stand in
 - Von never falls below about +0.44 V at any code, because the hard-biased
   cascode conducts again below vcas - Vth and SW stalls while the tank removes
   its charge. The search therefore ends at code 0 with at_limit high. Five
-  attempts are recorded in `doc/records.rst`.
+  attempts are recorded in the records of attempts, section 1.
 - The comparator's random offset exceeds the 60 mV row in 7 of 20 samples,
-  and 4 samples never flip inside the bench's sweep.
+  and 4 samples never flip inside the bench's sweep (records of attempts,
+  section 2).
 
 Corners, layout, the real-number model, the logic's bench and flow, the
 planted faults and the datasheet are later stages and are listed in
@@ -45,7 +46,41 @@ The table gives the main figures at typical (tt, 27 C, vdd 1.2 V, vpa 1.0 V,
 vcas 1.5 V), each with the run that made it. All figures are from the
 schematic.
 
-@RESULTS@
+| Row | Limit | Figure | Status | Run |
+| --- | --- | --- | --- | --- |
+| Output power | at least 11 dBm | 12.32 dBm | met at tt | branch, tt |
+| Drain efficiency | at least 35% | 43.3% | met at tt | branch, tt |
+| Switch-node voltage at turn-on | at most 120 mV | +454 mV | unmet | branch, tt |
+| Calibration time | at most 300 ns | 204.7 ns | met at tt | branch, tt |
+| Peak Vds, sg13_hv devices | at most 3.3 V | 2.83 V | met at tt | branch, tt |
+| Peak Vds, lv switch | at most 1.3 V | 1.05 V | met at tt | branch, tt |
+| Total supply power | at most 70 mW | 53.9 mW | met | branch, tt |
+| Calibrated code | 4 to 11 at tt | 0 (at_limit high) | unmet | branch, tt |
+| Code margin | at least 1 | 0 | unmet | branch, tt |
+| q at code 0 | at least 1.30 | 1.335 | met | qsweep, tt |
+| q at code 15 | at most 1.05 | 1.026 | met | qsweep, tt |
+| Sensor and comparator offset | at most 60 mV in 20 samples | 143 mV, and 4 samples with no flip | unmet | offset, tt, 20 samples |
+| Power-added efficiency (stretch) | 40% | 31.7% | unmet | branch, tt |
+| Drain efficiency at 35% duty (stretch) | 30% | 43.2% | met at tt | duty35, tt |
+
+The branch and duty35 figures come from `signoff sim signoff/flume_tank.toml
+branch --corner tt` (and duty35), the q figures from qsweep and the offset
+from the 20 samples of offset, each run through signoff. Power-added
+efficiency is (Pout - P_rf_in) / (P_PA + P_driver).
+
+The branch at the other corners gives the figures below, from the same bench
+(fast corners in a whole `signoff run`, slow corners in `signoff sim` at each
+corner).
+
+| Corner | Pout (dBm) | DE (%) | Von (mV) | Peak Vds hv / switch (V) | Code |
+| --- | --- | --- | --- | --- | --- |
+| slow_hot | 11.25 | 40.0 | +442 | 2.72 / 1.02 | 0 |
+| slow_cold | 11.79 | 44.8 | +404 | 2.88 / 1.03 | 0 |
+| fast_hot | 12.72 | 41.6 | +472 | 2.98 / 1.05 | 0 |
+| fast_cold | 13.14 | 45.8 | +470 | 3.22 / 1.12 | 0 |
+
+Calibration settles in 204.7 ns at every corner, and the search ends at code 0
+with at_limit high at every corner.
 
 ## Commands
 
@@ -69,7 +104,24 @@ branch-rf-late` and `make code-sweep`, each at `CORNER` (default tt).
 
 The table gives the CPU time of one run of each bench at typical, on one core.
 
-@CPU@
+| Bench | CPU time |
+| --- | --- |
+| branch (vb trim and whole branch) | 13.8 min |
+| duty35 | 14.1 min |
+| offset, one sample | 76 to 111 s |
+| qsweep | about 5 s |
+| strobe_phase | 24 to 28 s |
+| driver_duty | about 60 s |
+| cascode_ron | under 1 s |
+| core_sweep, 48 runs | 705 s |
+
+The branch and duty35 times are from the signoff runs of the results table;
+the others are from runs of each deck at tt on this machine while the blocks
+were designed.
+
+The branch bench misses its budget of 8 minutes of one core. A 10 ps step
+bound, trtol 10 and a 20 ns window took it from 25 minutes to 13.8, and most
+of what is left is the 238 transistors evaluated at every step.
 
 ## Files
 
