@@ -54,7 +54,7 @@ set save [concat {v(sw) v(out) v(done) v(at_limit) v(code3) v(code2) v(code1) v(
     [lmap net {gate samp_n strobe} {branch_figures::node $prefix $net}] \
     {i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in)} \
     [branch_figures::stress_nodes $prefix]]
-set options [dict create vb $vb polarity [expr {$option(duty) == 35}] code 8 stop $stop_time \
+set options [dict create vb $vb polarity [expr {$option(duty) == 35}] stop $stop_time \
     save $save rf [branch_deck::rf_source $vdd $rf_start $stop_time $rf_stops]]
 set table [spice_run::run $folder branch [branch_deck::deck $root $corner whole $options]]
 

@@ -65,7 +65,8 @@ proc branch_deck::rf_source {vdd start stop_time stops} {
 }
 
 # A deck of the whole branch (code from the search) or of pa_analog with a
-# fixed code. options: vb polarity rf (the rf_source line) stop save code.
+# fixed code. options: vb polarity rf (the rf_source line) stop save, and code
+# for a fixed run.
 proc branch_deck::deck {root corner kind options} {
     variable clk_period
     variable reset_release

@@ -4,8 +4,7 @@
 package require Tcl 8.6
 
 namespace eval waves {
-    namespace export read column crossings value_at average peak duty \
-        pulse_widths worst_magnitude
+    namespace export read column crossings value_at average peak duty
 }
 
 # ---------------------------------------------------------------- table input
@@ -190,41 +189,6 @@ proc waves::duty {times values level start stop} {
         set high [expr {$high + $fall - $rise}]
     }
     return [expr {$high / ([lindex $rises end] - [lindex $rises 0])}]
-}
-
-# Widths of the pulses above level that start inside the window.
-proc waves::pulse_widths {times values level start stop} {
-    set falls [crossings $times $values $level fall]
-    set widths {}
-    foreach rise [crossings $times $values $level rise] {
-        if {$rise < $start || $rise > $stop} continue
-        foreach fall $falls {
-            if {$fall > $rise} {
-                lappend widths [expr {$fall - $rise}]
-                break
-            }
-        }
-    }
-    return $widths
-}
-
-# ---------------------------------------------------------------- figures
-
-# The value of largest magnitude, with its sign.
-proc waves::worst_magnitude {values} {
-    if {[llength $values] == 0} {
-        error "waves: no values to pick a worst from"
-    }
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "waves: $value is no number"
-        }
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    return $worst
 }
 
 package provide waves 1.0

@@ -120,6 +120,10 @@ test peak-window {peak takes only its window} -body {
     list [waves::peak {0 1 2 3} {5 1 2 0}] [waves::peak {0 1 2 3} {5 1 2 0} 1 3]
 } -result {5 2}
 
+test peak-both-orders {the larger value wins in both orders} -body {
+    list [waves::peak {0 1} {1 3}] [waves::peak {0 1} {3 1}]
+} -result {3 3}
+
 test duty-thirty {a 30% square wave reads 30%, not 70%} -body {
     lassign [square 1e-9 0.3 6 1e-12] times values
     format %.3f [waves::duty $times $values 0.5 0.5e-9 6e-9]
@@ -145,28 +149,5 @@ test duty-high-after-an-edge {a level that rose before the window and stays high
 test duty-one-edge {a single edge in the window is no duty} -body {
     waves::duty {0 1e-9 2e-9} {0 0 1} 0.5 0 2e-9
 } -returnCodes error -match glob -result {*fewer than two rising*}
-
-test pulse-widths {pulse widths of a 25% wave are a quarter period} -body {
-    lassign [square 2e-9 0.25 3 1e-12] times values
-    lmap width [waves::pulse_widths $times $values 0.5 0 6e-9] {format %.3f [expr {$width * 1e9}]}
-} -result {0.500 0.500 0.500}
-
-# ---------------------------------------------------------------- figures
-
-test worst-negative-both-orders {the larger magnitude wins, negative, in both orders} -body {
-    list [waves::worst_magnitude {-3 2}] [waves::worst_magnitude {2 -3}]
-} -result {-3 -3}
-
-test worst-positive-both-orders {the larger magnitude wins, positive, in both orders} -body {
-    list [waves::worst_magnitude {3 -2}] [waves::worst_magnitude {-2 3}]
-} -result {3 3}
-
-test worst-empty {no values fail} -body {
-    waves::worst_magnitude {}
-} -returnCodes error -match glob -result {*no values*}
-
-test worst-garbled {a value that is no number fails} -body {
-    waves::worst_magnitude {1 x}
-} -returnCodes error -match glob -result {*no number*}
 
 cleanupTests

@@ -23,22 +23,26 @@ outside the core.
 ## Status
 
 This is the first cut of the whole branch on schematic transistors, with the
-calibration logic running in Icarus through ngspice's d_cosim. It works at
-typical in the sense that the driver, bank, sensor, comparator and search all
-operate together, but two binding rows are unmet by design and stand in
-`signoff/pending`:
+calibration logic running in Icarus through ngspice's d_cosim. The driver,
+bank, sensor, comparator and search operate together at every corner, and
+output power, drain efficiency, calibration time, peak Vds and supply power
+meet their rows at every corner on the schematic. These binding rows are unmet
+and stand in `signoff/pending`:
 
-- Von never falls below about +0.44 V at any code, because the hard-biased
-  cascode conducts again below vcas - Vth and SW stalls while the tank removes
-  its charge. The search therefore ends at code 0 with at_limit high. Five
-  attempts are recorded in the records of attempts, section 1.
+- Von never falls below about +0.40 V at any code or corner, because the
+  hard-biased cascode conducts again below vcas - Vth and SW stalls while the
+  tank removes its charge. The search therefore ends at code 0 with at_limit
+  high, which also misses the code rows. Five attempts are recorded in the
+  records of attempts, section 1.
 - The comparator's random offset exceeds the 60 mV row in 7 of 20 samples,
   and 4 samples never flip inside the bench's sweep (records of attempts,
   section 2).
 
-Corners, layout, the real-number model, the logic's bench and flow, the
-planted faults and the datasheet are later stages and are listed in
-`signoff/pending`.
+A search made without RF ends silently inside the bank, the strobe outlasts
+the on-time at the slow corners and at 35% duty, and the branch bench takes
+longer than its CPU budget. These are open items of the same list. Layout,
+the real-number model, the logic's bench and flow, the planted faults and the
+datasheet are later stages.
 
 ## Results
 
@@ -136,9 +140,13 @@ of what is left is the 238 transistors evaluated at every step.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and records of attempts |
 
+The first version of each schematic was written out by a scratch script from
+a device list; those scripts are not part of the project, and the xschem files
+are the sources that are edited from here on.
+
 ## Tools
 
 ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Tcl 8.6 with tcllib, GNU
 make and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
-installs the Debian packages it uses (tcl, tcllib, make, rsync) and stops with
+installs the Debian packages it uses (tcl, tcllib, make) and stops with
 an error if a tool of the machine image is missing.
