@@ -182,7 +182,7 @@ bench now runs ngspice in its run folder, where the image is linked, and fails
 on the message.
 
 4.3 Skew and strobe margins read the wrong cycle
------------------------------------------------
+------------------------------------------------
 When samp_n fell after the gate's crossing, the skew measure took the previous
 cycle's edge and printed 706 ps instead of -8 ps. At 35% duty a strobe that
 outlasted its on-time gave a margin of 702 ps against the next turn-off. Both

@@ -17,7 +17,7 @@ All figures are from the schematic at tt (27 C, vdd 1.2 V, vpa 1.0 V, vcas
 1 Switch-node voltage at turn-on
 ================================
 
-The row is |Von| at most 120 mV at every corner, calibrated. The search needs
+The row is the magnitude of Von, at most 120 mV at every corner, calibrated. The search needs
 Von to cross +40 mV once inside the bank. The runs are copies of core_sweep.sp
 (pa_core on the board model, a bench gate drive of 0 to vdd with 50 ps edges,
 50.0% duty), restricted to codes 0, 4, 8, 12 and 15, each with its own copy of
@@ -96,7 +96,7 @@ code 0.
 1.3 Result
 ----------
 
-No attempt reaches |Von| of 120 mV at any code, and none gives a crossing for
+No attempt brings the magnitude of Von within 120 mV at any code, and none gives a crossing for
 the search. An RC-fed gate moves in the wrong phase (up with SW while the switch
 is off, down while it conducts). A gate coupled to the switch gate moves in the
 right phase and lets SW reach 0.185 V, but its rising edge pushes charge into
