@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS   := pa_driver pa_core zvs_sensor strongarm
+CELLS   := pa_driver pa_stack q_bank bank_driver zvs_sensor strongarm
 CONFIG  := signoff/flume_tank.toml
 CORNER  ?= tt
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -13,10 +13,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 IMAGE    := build/rtl/cal_sar.vvp
 
-BENCHES := branch duty35 offset qsweep branch-rf-late code-sweep \
-           driver-duty cascode-ron core-sweep strobe-phase
+BENCHES := branch duty35 offset qsweep core branch-rf-late branch-rf-mid \
+           code-sweep code-step driver-duty strobe-phase
 
-.PHONY: all netlists rtl test check signoff clean $(BENCHES)
+.PHONY: all netlists rtl test check signoff clean crossings $(BENCHES)
 
 all: netlists rtl
 
@@ -52,11 +52,31 @@ signoff: all
 check: all test signoff
 
 # ---------------------------------------------------------------- benches at one corner
+# The code sweep takes its settings from the environment, and a deck's
+# parameters go through AT, for example
+#   make code-sweep CORNER=fast_cold LFEED=2.4n XEXCESS=30 DUTIES="49.5 50 50.5" CODES="4 5 6"
+#   make core CORNER=slow_hot AT=code=0,1,2,3
+JOBS ?= 4
+
 $(BENCHES): all
-	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+	SWEEP_LFEED='$(LFEED)' SWEEP_XEXCESS='$(XEXCESS)' SWEEP_DUTIES='$(DUTIES)' SWEEP_CODES='$(CODES)' \
+	    signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j $(JOBS) $(if $(AT),--at $(AT))
 
 build:
 	mkdir -p build
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- crossings
+# The shortest bench of each block at the crossing corners, outside CI.
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := driver_duty core qsweep code_step offset strobe_phase
+
+crossings: all
+	@for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done

@@ -1,14 +1,8 @@
 * ------------------------------------------------------------------------------
 * qsweep.sp  switch-node capacitance and q against bank code
 * ------------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.include ../build/netlist/pa_core.spice
-.include ../build/netlist/zvs_sensor.spice
+.include ../netlist/pa_core.spice
 .include ../netlist/board.spice
-.param vdd=1.2 vpa=1.0 vcas=1.5
 
 * ---------------------------------------------------------------- code
 .param code = 0
@@ -25,6 +19,8 @@ Rcas   vcas_src vcas 1
 Vpa    vpa      0 {vpa}
 Vgate  gate_src 0 0
 Rgate  gate_src gate 1
+Vcasd  casd_src 0 0
+Rcasd  casd_src cas_drive 5
 
 * code bits at logic levels, through the logic's output resistance
 Vc3    c3_src 0 {bit3*vdd}
@@ -40,27 +36,25 @@ Rc0    c0_src code0 200
 * sw is biased at vpa through the feed coil; the coil's own admittance is
 * taken out of the result. The sensor tracks (samp_n high), which is its
 * larger load, and the pad and wire are those of the branch.
-xcore  gate sw vcas code3 code2 code1 code0 vdd 0 pa_core
+xcore  gate cas_drive sw vcas code3 code2 code1 code0 vdd 0 pa_core
 Lbias  vpa  feed {lfeed}
 Rbias  feed sw   {rfeed}
 xpad   sw 0 cparasitic C=100f
 xwire  sw 0 cparasitic C=30f
-xsense sw vref samp_n hold_sw hold_ref vdd 0 zvs_sensor
+xsense sw vref samp_n hold hold_sw hold_ref vdd 0 zvs_sensor
 Vref   vref 0 0.01
 Vsamp  samp_src 0 {vdd}
 Rsamp  samp_src samp_n 50
+Vhold  hold_src 0 0
+Rhold  hold_src hold 50
 Iac    0 sw dc 0 ac 1
 
-* Reference: pa_core's switch, cascode and wire loads without the bank, with
-* the same stand-ins, so that the bank's own admittance is the difference.
-* Keep these sizes equal to pa_core's M1, M2, C2 and C3.
-xrcas  ref vcas ref_inner 0 sg13_hv_nmos w=100u l=0.45u ng=20 m=36
-xrsw   ref_inner gate 0 0 sg13_lv_nmos w=100u l=0.13u ng=20 m=20
-xrw1   ref 0 cparasitic C=60f
-xrw2   ref_inner 0 cparasitic C=30f
+* Reference: the same stack and loads without the bank, so that the bank's
+* own admittance is the difference.
+xrstk  gate cas_drive ref vcas 0 pa_stack
 xrpad  ref 0 cparasitic C=100f
 xrwire ref 0 cparasitic C=30f
-xrsens ref vref samp_n ref_hold_sw ref_hold_ref vdd 0 zvs_sensor
+xrsens ref vref samp_n hold ref_hold_sw ref_hold_ref vdd 0 zvs_sensor
 Lref   vpa  ref_feed {lfeed}
 Rref   ref_feed ref  {rfeed}
 Iref   0 ref dc 0 ac 1

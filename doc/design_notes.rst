@@ -63,6 +63,45 @@ are now 0.22 um long, its NAND 2 um wide and its output inverter 10/5 um, and
 the strobe reaches the rail; the next branch run ended at code 0 as Von above
 the target at every code requires.
 
+1.8 One-shot with no period reference
+------------------------------------
+The second driver ended each on-time with a ramp precharged while rf_in was low
+and discharged through a floor current. Its longest on-time followed the
+corner, so it could not stay under 0.55 of the period at ss and still reach
+50% at ff, and its duty collapsed (no pulse) above about 0.9 V of vb at tt. The
+on-time is now the AND of rf_in's own high time, stretched slightly, and the
+ramp, so no on-time outlasts rf_in's high time plus the stretch (50.7 to 54.0%
+over the corners, driver_duty.sp). The vb trim sets the ramp to the target
+on-time at each corner, so the last on-time when rf_in stops high equals the
+trimmed one.
+
+1.9 Charge-balance one-shot oscillated
+--------------------------------------
+A ramp charged while rf_in was low and discharged during the on-time carried
+its charge from one cycle to the next. An on-time error came back with a gain
+of -D/(1-D), so near 50% duty the on-times alternated between 318 and 422 ps.
+The ramp is now cleared in every low half-period, so no cycle remembers the
+previous one.
+
+1.10 Level shifter latched the wrong way
+----------------------------------------
+A capacitively coupled level shifter into an hv output stage on vcas sat with
+cas_drive at 1.5 V at slow_cold, because 1.08 V of coupled swing did not turn its
+pMOS off and a weak restoring inverter held the wrong state. cas_drive is now
+an lv stage on vdd (section 2.9), which needs no level shifter.
+
+1.11 Cascode gate rose before the switch conducted
+--------------------------------------------------
+With the driver in place of the bench drives, Von stayed between +150 and
++180 mV at codes 0 to 5 at tt, so the search found no crossing and ended at
+code 2 with Von at +163 mV (branch, tt). The cas_drive pull-up was switched from
+the same stage as the gate's, and the cascode gate started rising before the
+gate crossed vdd/2. Its channel charge lifted SW from -0.08 V to +0.25 V at
+turn-on. The nMOS that turns the pull-up on is now 16 um instead of 48 um, and
+Von at codes 2, 4 and 6 is -48, -85 and +28 mV (``make code-sweep CORNER=tt
+DUTIES=50 CODES="2 4 6"``) at a cost of about 1.5 points of efficiency. An 8 um
+device gave -20, -46 and +81 mV but cost about 4 points.
+
 2 Switch, cascode and bank
 ==========================
 
@@ -103,18 +142,81 @@ A 0.5 um latch PMOS took 55 ns to turn the MSB off. A 1/4 um latch and a
 The stack's mid node took 17 ns to reach its bias. A 10 kohm-per-unit mid rhigh
 gives 8 ns.
 
-2.7 No ZVS crossing (open)
---------------------------
-With an ideal switch and a linear Csw the board crosses Von = 0 near 3.55 pF,
-as the plan expects. With transistors, Von is +0.44 V at code 0 and rises to
-+1.34 V at code 15 at tt (core_sweep.sp), with no crossing at 49.5, 50.0 or
-50.5% duty and none at slow_hot or fast_cold. The waveform at code 0 shows SW
-falling to 0.57 V and then stalling at 0.45 V for 30 ps before the gate edge.
-Below about vcas - Vth the hard-biased cascode conducts again, and the tank must
-remove the inner node's charge and the re-forming channel charge before SW can
-fall further. For a given Ron that channel charge is fixed by the hv device's
-0.45 um length. Five attempts are recorded (records of attempts, section 1);
-none reaches the row, and the design is unchanged.
+2.7 No ZVS crossing with a static cascode gate
+----------------------------------------------
+With the cascode gate held at vcas, Von was +0.44 V at code 0 and rose to
++1.34 V at code 15 at tt, with no crossing at 49.5, 50.0 or 50.5% duty and
+none at slow_hot or fast_cold (core_sweep.sp of the first cut, in the
+repository's history before the core was split). SW fell to 0.57 V and then
+stalled at 0.45 V for 30 ps before the gate edge. Below about vcas - Vth the
+cascode conducts again, and the tank must remove the inner node's charge and
+the re-forming channel charge before SW can fall further. Five attempts with a
+static or passively fed gate failed (records of attempts, section 1).
+
+The cascode gate is now driven: a 29.7 pF cap_cmim couples the cas_drive pulse
+onto the gate node, a clamp fixes its low level and a bleed resistor keeps the
+clamp conducting. The low level holds the inner node below the level where
+the channel re-forms, and the high level lowers the cascode's resistance while
+the switch conducts. Von now crosses the target once inside the bank at every
+corner (``make core CORNER=<corner> AT=code=0,...,15``, bench drives).
+
+2.8 No hv follower for the clamp
+--------------------------------
+An sg13_hv_nmos follower from vcas needs about 0.76 V of Vgs with body effect at
+1 uA, so with its gate at vcas it cannot hold the gate's low level above about
+0.75 V. The clamp is an lv follower whose gate sits on a filtered divider of
+vcas. Its gate is then 1.42 to 1.45 V against a grounded bulk, above the
+1.32 V lv rating. This hazard stays open.
+
+2.9 Gate drive from vcas too costly
+-----------------------------------
+The cascode gate node draws about 10 pC a cycle from cas_drive, which is 21 mW
+at a 1.5 V swing and 1.4 GHz, and with the PA and the driver it broke the 70 mW
+supply row. The vcas pin also dropped to about 0.83 V through its 50 ohm source.
+An hv pMOS pull-up gives only 29 uA/um at 1.5 V of |Vgs|, so an edge inside the
+on-time needed about 2 mm of it, whose gate charge would double the stage's
+power again. cas_drive is now an lv stage in pa_driver that swings from 0 to
+vdd. At tt this costs 1.1 points of drain efficiency and 0.12 dB of output
+power against a 1.5 V swing (core.sp, code 2 to 8, bench drives), and the
+smaller swing lowers the Von step per code. The bench's vcas source resistance
+is 0.5 ohm, since the pin still carries the bank drivers and the clamp.
+
+2.10 Cascode over 3.3 V one code below the result
+-------------------------------------------------
+With the clamp's reference at 0.89 vcas the gate's low level was 0.75 V, and at
+fast_cold the cascode saw 3.24 V at the calibrated code 6 and 3.35 V at code 5
+in steady state (core.sp, last four cycles). The search holds the code below
+its result for one clock, so code 5 breaks the 3.3 V row. The reference is now
+0.96 vcas, which lifts the low level to about 0.9 V and the inner node with it.
+Code 5 then gives 3.24 V and code 6 3.14 V, Von at the crossing rises by about
+70 mV, and the switch sees 0.73 V.
+
+2.11 Bank re-centred on the driven gate
+---------------------------------------
+The driven gate puts the Von crossing near a small-signal q of 1.24 to 1.34 at
+every corner, for any feed coil from 2.2 to 2.8 nH and any excess reactance
+from 20 to 40 ohm, while q must be at least 1.30 at code 0 and at most 1.05 at
+code 15. With a 2.4 nH feed coil and 20 ohm of excess reactance, 12.8 um units
+(245 fF) and an on/off ratio of 3.8 give q from 1.516 at code 0 to 1.032 at
+code 15 (qsweep.sp, tt), and the crossings fall at codes 4 to 6 over the
+corners. The on/off ratio trades against the step: a higher ratio centres the
+crossing but coarsens the Von step near it.
+
+2.12 Bank switching lifted SW during the search
+-----------------------------------------------
+In the first whole-branch run with the search, the cascode saw 3.79 V at code 7
+and 3.83 V at code 3 at tt, while those codes settle to 2.75 and 3.19 V. The bank
+gates fell in about 1.5 ns but rose in about 5 ns, so at a step from 8 to 7 the
+eight units of bit 3 were off before the seven new units were on, the tank
+briefly had close to the code-0 capacitance, and SW reached 4.14 V (code_step.sp
+of the first bank driver, tt, each cycle's peak). The bank driver now switches
+units on before it switches others off: the level shifter is 16 um nMOS against
+a 2 um latch pMOS, the gate buffer's pMOS is 120 um per unit, and the
+predriver's pull-up is a weak 3 um per unit. Units now turn on about 2 ns and
+off about 6 ns after the code bit, the cascode peak over a step from 8 to 7 and
+the steps after it stays within 0.05 V of the settled level (2.93 V at tt,
+3.29 V at fast_cold), and Von settles within 10 mV in 6.1 to 8.2 ns of a step
+near the crossing (code_step.sp, tt, slow_cold and fast_cold).
 
 3 Sensor and comparator
 =======================

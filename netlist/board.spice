@@ -8,7 +8,7 @@
 .param fcarrier = 1.4e9
 .param omega    = {6.283185307*fcarrier}
 .param qcoil    = 15
-.param lfeed    = 2.8n
+.param lfeed    = 2.4n
 .param rfeed    = {omega*lfeed/qcoil}
 .param lout     = 11.37n
 .param rout     = {omega*lout/qcoil}

@@ -12,14 +12,14 @@ foreach part {waves spice_run branch_figures branch_deck} {
 # ---------------------------------------------------------------- options
 set options {
     {duty.arg 50     "duty setting in percent (50 or 35)"}
-    {rf.arg   normal "rf_in pattern: normal, or late (150 ns after reset release)"}
+    {rf.arg   normal "rf_in start: normal (20 ns before reset release), mid (between the first two decisions) or late (150 ns after release)"}
 }
 if {[catch {array set option [cmdline::getoptions argv $options "branch.tcl \[options\]"]} message]} {
     puts stderr $message
     exit 2
 }
-if {$option(duty) ni {50 35} || $option(rf) ni {normal late}} {
-    puts stderr "branch: duty is 50 or 35 and rf is normal or late"
+if {$option(duty) ni {50 35} || $option(rf) ni {normal mid late}} {
+    puts stderr "branch: duty is 50 or 35 and rf is normal, mid or late"
     exit 2
 }
 
@@ -31,13 +31,16 @@ branch_deck::link_logic $root $folder
 
 # ---------------------------------------------------------------- timing
 set release      $branch_deck::reset_release
-set window_start 262e-9
-set window_stop  282e-9
-set stop_time    292e-9
+# rf_in starts 20 ns before reset release, or after it, which moves the end
+# of the search and everything after it.
+lassign [dict get {normal {-20e-9 0} mid {37e-9 40e-9} late {150e-9 150e-9}} $option(rf)] rf_offset delay
+set window_start [expr {235e-9 + $delay}]
+set window_stop  [expr {250e-9 + $delay}]
+set stop_time    [expr {260e-9 + $delay}]
 # After the window rf_in stops high, runs again, then stops low, so that the
 # driver's hold-off and its last on-time count in the peak voltages.
-set rf_stops {282e-9 rise 285e-9 both 288e-9 fall}
-set rf_start [expr {$option(rf) eq "late" ? $release + 150e-9 : 20e-9}]
+set rf_stops [list $window_stop rise [expr {$window_stop + 3e-9}] both [expr {$window_stop + 6e-9}] fall]
+set rf_start [expr {$release + $rf_offset}]
 
 # ---------------------------------------------------------------- vb trim
 proc trim_duty {vb} {
@@ -45,15 +48,13 @@ proc trim_duty {vb} {
     return [branch_deck::gate_duty $root $corner $vb]
 }
 
-set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 10]
+set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 16]
 set vb [dict get $trim vb]
 
 # ---------------------------------------------------------------- whole run
 set prefix xdut.xana
-set save [concat {v(sw) v(out) v(done) v(at_limit) v(code3) v(code2) v(code1) v(code0)} \
-    [lmap net {gate samp_n strobe} {branch_figures::node $prefix $net}] \
-    {i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in)} \
-    [branch_figures::stress_nodes $prefix]]
+set save [concat {v(done) v(at_limit) v(code3) v(code2) v(code1) v(code0)} \
+    [branch_figures::saved_nodes $prefix]]
 set options [dict create vb $vb polarity [expr {$option(duty) == 35}] stop $stop_time \
     save $save rf [branch_deck::rf_source $vdd $rf_start $stop_time $rf_stops]]
 set table [spice_run::run $folder branch [branch_deck::deck $root $corner whole $options]]

@@ -6,10 +6,11 @@ package require Tcl 8.6
 namespace eval branch_deck {
     variable rf_period     [expr {1.0 / 1.4e9}]
     variable clk_period    [expr {16 * (1.0 / 1.4e9)}]
-    variable reset_release 50e-9
+    variable reset_release 30e-9
     variable edge          50e-12
-    # Von target of +40 mV at the switch node, seen through the sensor's divider
-    variable vref_level    0.010
+    # Von target at the switch node, and vref, the same through the 1/4 divider
+    variable von_target    0.075
+    variable vref_level    [expr {0.075 / 4}]
 }
 
 # Settings of the corner that signoff runs, from its environment.
@@ -65,8 +66,9 @@ proc branch_deck::rf_source {vdd start stop_time stops} {
 }
 
 # A deck of the whole branch (code from the search) or of pa_analog with a
-# fixed code. options: vb polarity rf (the rf_source line) stop save, and code
-# for a fixed run.
+# fixed code. options: vb polarity rf (the rf_source line) stop save, code for
+# a fixed run, and board, a dict of board model values that replace the
+# defaults (lfeed, xexcess).
 proc branch_deck::deck {root corner kind options} {
     variable clk_period
     variable reset_release
@@ -76,7 +78,13 @@ proc branch_deck::deck {root corner kind options} {
     set save [lsort -unique $save]
     set lines [list "* flume-tank $kind run at [dict get $corner corner]"]
     lappend lines ".include [dict get $corner header]" ".include [dict get $corner netlist]"
-    lappend lines ".include $root/netlist/pa_branch.spice" ".include $root/netlist/board.spice"
+    lappend lines ".include $root/netlist/pa_core.spice" ".include $root/netlist/pa_branch.spice" \
+        ".include $root/netlist/board.spice"
+    if {[info exists board]} {
+        dict for {name value} $board {
+            lappend lines ".param $name = $value"
+        }
+    }
 
     # supplies, bias pins and rf_in through their source resistances
     lappend lines \
@@ -85,17 +93,19 @@ proc branch_deck::deck {root corner kind options} {
         "vcas vcas_source 0 {vcas}" "rvcas vcas_source vcas 50" \
         "vvb  vb_source 0 $vb"      "rvb vb_source vb 1k" \
         "vref vref_source 0 $vref_level" "rvref vref_source vref 1k" \
+        "vpol pol_source 0 [expr {$polarity ? "{vdd}" : 0}]" "rpol pol_source pol 50" \
         $rf "rrf rf_source rf_in 50" \
         "xboard vpa sw out board" "rload out 0 {rload}"
 
+    # rst_n falls at 0.2 ns: the logic's reset acts on its falling edge, and the
+    # bank must reach 1111 before rf_in starts.
     if {$kind eq "whole"} {
         lappend lines \
             {.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["./cal_sar.vvp"] delay=150p} \
             "vclk clk_source 0 pulse(0 {vdd} 3n $edge $edge [expr {$clk_period / 2 - $edge}] $clk_period)" \
             "rclk clk_source clk_cal 50" \
-            "vrst rst_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})" \
+            "vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} [expr {0.2e-9 + $edge}] 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})" \
             "rrst rst_source rst_n 50" \
-            "vpol pol_source 0 [expr {$polarity ? "{vdd}" : 0}]" "rpol pol_source pol 50" \
             "xdut rf_in vb vcas vref clk_cal rst_n pol code3 code2 code1 code0 done at_limit sw vdd 0 pa_branch"
     } else {
         foreach bit {3 2 1 0} {
@@ -103,8 +113,18 @@ proc branch_deck::deck {root corner kind options} {
             lappend lines "vcode$bit code${bit}_source 0 [expr {$high ? "{vdd}" : 0}]" \
                 "rcode$bit code${bit}_source code$bit 50"
         }
+    }
+    if {$kind eq "fixed"} {
         lappend lines "vdecide decide_source 0 0" "rdecide decide_source decide 50" \
-            "xana rf_in vb vcas vref code3 code2 code1 code0 decide cmp sw vdd 0 pa_analog"
+            "xana rf_in vb vcas vref pol code3 code2 code1 code0 decide cmp valid sw vdd 0 pa_analog"
+    }
+
+    # The vb trim leaves out the sensor and comparator, whose loads on samp_n
+    # and strobe do not reach the gate, to save CPU time.
+    if {$kind eq "driver"} {
+        lappend lines "xdrv rf_in vb gate cas_drive samp_n strobe vdd 0 pa_driver" \
+            "xcore gate cas_drive sw vcas code3 code2 code1 code0 vdd 0 pa_core" \
+            "xpad sw 0 cparasitic c=100f" "xwire sw 0 cparasitic c=30f"
     }
 
     # A 10 ps step bound with trtol 10 moved Von by 11 mV and the PA current by
@@ -118,17 +138,18 @@ proc branch_deck::deck {root corner kind options} {
     return [join $lines "\n"]
 }
 
-# A run of pa_analog with a fixed code and rf_in running from 1 ns to stop.
-proc branch_deck::fixed_run {root corner name vb code stop save} {
+# A run with a fixed code and rf_in running from 1 ns to stop, of pa_analog
+# (kind fixed) or of the driver on the core alone (kind driver).
+proc branch_deck::fixed_run {root corner name vb code stop save {extra {}} {kind fixed}} {
     set rf [rf_source [dict get $corner vdd] 1e-9 $stop {}]
-    set options [dict create vb $vb polarity 0 code $code stop $stop save $save rf $rf]
-    return [spice_run::run [dict get $corner folder] $name [deck $root $corner fixed $options]]
+    set options [dict merge [dict create vb $vb polarity 0 code $code stop $stop save $save rf $rf] $extra]
+    return [spice_run::run [dict get $corner folder] $name [deck $root $corner $kind $options]]
 }
 
-# Duty at the switch gate with the driver's loads in place, code 1000 and no
-# search, over the last 5 ns of a 9 ns run.
-proc branch_deck::gate_duty {root corner vb} {
-    set table [fixed_run $root $corner trim $vb 8 9e-9 {v(xana.gate)}]
-    return [waves::duty [waves::column $table time] [waves::column $table v(xana.gate)] \
+# Duty at the switch gate with the core as its load, code 1000 and no search,
+# over the last 5 ns of a 9 ns run.
+proc branch_deck::gate_duty {root corner vb {board {}}} {
+    set table [fixed_run $root $corner trim $vb 8 9e-9 {v(gate)} [dict create board $board] driver]
+    return [waves::duty [waves::column $table time] [waves::column $table v(gate)] \
         [expr {[dict get $corner vdd] / 2}] 4e-9 9e-9]
 }

@@ -7,17 +7,17 @@ namespace eval branch_figures {
     # Drain and source of every sg13_hv device that sees the switch node's swing,
     # and the drain of the sg13_lv switch, as nets of pa_analog; sw is the top's.
     variable hv_devices {
-        cascode     sw                xcore.inner
-        bank3_upper xcore.bank_top3   xcore.bank_mid3
-        bank3_lower xcore.bank_mid3   0
-        bank2_upper xcore.bank_top2   xcore.bank_mid2
-        bank2_lower xcore.bank_mid2   0
-        bank1_upper xcore.bank_top1   xcore.bank_mid1
-        bank1_lower xcore.bank_mid1   0
-        bank0_upper xcore.bank_top0   xcore.bank_mid0
-        bank0_lower xcore.bank_mid0   0
+        cascode     sw                      xcore.xstack.inner
+        bank3_upper xcore.xbank.bank_top3   xcore.xbank.bank_mid3
+        bank3_lower xcore.xbank.bank_mid3   0
+        bank2_upper xcore.xbank.bank_top2   xcore.xbank.bank_mid2
+        bank2_lower xcore.xbank.bank_mid2   0
+        bank1_upper xcore.xbank.bank_top1   xcore.xbank.bank_mid1
+        bank1_lower xcore.xbank.bank_mid1   0
+        bank0_upper xcore.xbank.bank_top0   xcore.xbank.bank_mid0
+        bank0_lower xcore.xbank.bank_mid0   0
     }
-    variable switch_drain xcore.inner
+    variable switch_drain xcore.xstack.inner
     variable load_ohm 20.0
     # Von counts as settled once every later turn-on lies this close to the final mean.
     variable settle_band 0.02
@@ -29,6 +29,13 @@ proc branch_figures::node {prefix net} {
         return [expr {$net eq "0" ? 0 : "v($net)"}]
     }
     return "v($prefix.$net)"
+}
+
+# Nets that every branch and sweep run saves.
+proc branch_figures::saved_nodes {prefix} {
+    return [concat {v(sw) v(out) v(vcas) v(rf_in) i(vpa) i(vdd) i(vcas) i(vvb) i(vrf)} \
+        [lmap net {gate samp_n strobe xcore.xstack.casg} {node $prefix $net}] \
+        [stress_nodes $prefix]]
 }
 
 proc branch_figures::stress_nodes {prefix} {
@@ -231,6 +238,14 @@ proc branch_figures::steady {table settings} {
     }
     set p_total [expr {$p_pa + $p_drv + $p_cas + $p_vb}]
 
+    # cascode gate levels and vcas ripple
+    set casg [waves::column $table [node $prefix xcore.xstack.casg]]
+    set casg_high [waves::peak $times $casg $window_start $window_stop]
+    set casg_low [expr {-[waves::peak $times [lmap volts $casg {expr {-$volts}}] $window_start $window_stop]}]
+    set vcas_volts [waves::column $table v(vcas)]
+    set vcas_ripple [expr {[waves::peak $times $vcas_volts $window_start $window_stop] +
+        [waves::peak $times [lmap volts $vcas_volts {expr {-$volts}}] $window_start $window_stop]}]
+
     return [dict merge [stress $table $prefix] [dict create \
         pout_dbm          [expr {10.0 * log10($p_out / 1e-3)}] \
         de_pct            [expr {100.0 * $p_out / $p_pa}] \
@@ -241,15 +256,20 @@ proc branch_figures::steady {table settings} {
         ptotal_mw         [expr {1e3 * $p_total}] \
         ppa_mw            [expr {1e3 * $p_pa}] \
         pdrv_mw           [expr {1e3 * $p_drv}] \
+        pcas_mw           [expr {1e3 * $p_cas}] \
         prf_in_mw         [expr {1e3 * $p_rf}] \
-        pae_pct           [expr {100.0 * ($p_out - $p_rf) / ($p_pa + $p_drv)}] \
+        pae_pct           [expr {100.0 * ($p_out - $p_rf) / $p_total}] \
         skew_ps           [expr {1e12 * [mean $skews]}] \
         strobe_on_margin_ps  [expr {1e12 * [tcl::mathfunc::min {*}$on_margins]}] \
-        strobe_off_margin_ps [expr {1e12 * [tcl::mathfunc::min {*}$off_margins]}]]]
+        strobe_off_margin_ps [expr {1e12 * [tcl::mathfunc::min {*}$off_margins]}] \
+        casg_low_v        $casg_low \
+        casg_high_v       $casg_high \
+        vcas_ripple_mv    [expr {1e3 * $vcas_ripple}]]]
 }
 
-# Peak drain-source voltages over the whole run, from t = 0.
-proc branch_figures::stress {table prefix} {
+# Peak drain-source voltages, over the whole run from t = 0 unless a start
+# is given.
+proc branch_figures::stress {table prefix {start 0}} {
     variable hv_devices
     variable switch_drain
     set times [waves::column $table time]
@@ -262,13 +282,13 @@ proc branch_figures::stress {table prefix} {
             set source_volts [waves::column $table [node $prefix $source]]
             set difference [lmap d $drain_volts s $source_volts {expr {abs($d - $s)}}]
         }
-        set vds_hv [expr {max($vds_hv, [waves::peak $times $difference])}]
+        set vds_hv [expr {max($vds_hv, [waves::peak $times $difference $start])}]
     }
     set switch_volts [lmap volts [waves::column $table [node $prefix $switch_drain]] {expr {abs($volts)}}]
     return [dict create \
         vds_hv_peak_v $vds_hv \
-        vds_sw_peak_v [waves::peak $times $switch_volts] \
-        sw_peak_v     [waves::peak $times [waves::column $table v(sw)]]]
+        vds_sw_peak_v [waves::peak $times $switch_volts $start] \
+        sw_peak_v     [waves::peak $times [waves::column $table v(sw)] $start]]
 }
 
 # Calibration figures: code, margin, at_limit and the settling time, which ends
@@ -309,30 +329,24 @@ proc branch_figures::measure {table settings} {
     return [dict merge $figures [calibration $table $settings $von_final]]
 }
 
-# Where Von against code crosses the target: the count of crossings, the first
-# code at or above it, and whether every code up to two below that one lies
-# dip under the target, as the search needs.
-proc branch_figures::crossing {von_by_code target dip} {
+# The code where a downward search from 1111 stops: the first code, from the
+# top, whose Von is at or below the target, or code 0 when none is. The count
+# of crossings of the target over the bank comes with it.
+proc branch_figures::search_result {von_by_code target} {
     set crossings 0
-    set first -1
     set previous ""
     foreach {code von} [lsort -stride 2 -integer -index 0 $von_by_code] {
-        if {$previous ne "" && ($previous < $target) != ($von < $target)} {
+        if {$previous ne "" && ($previous <= $target) != ($von <= $target)} {
             incr crossings
-        }
-        if {$von >= $target && $first < 0} {
-            set first $code
         }
         set previous $von
     }
-    if {$first < 0} {
-        return [dict create crossings $crossings crossing_code -1 dip_ok 0]
-    }
-    set dip_ok 1
-    foreach {code von} $von_by_code {
-        if {$code <= $first - 2 && $von > $target - $dip} {
-            set dip_ok 0
+    set result 0
+    foreach {code von} [lsort -stride 2 -integer -index 0 -decreasing $von_by_code] {
+        if {$von <= $target} {
+            set result $code
+            break
         }
     }
-    return [dict create crossings $crossings crossing_code $first dip_ok $dip_ok]
+    return [dict create result_code $result crossings $crossings]
 }

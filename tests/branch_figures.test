@@ -31,9 +31,10 @@ proc synthetic_run {args} {
     set pi [expr {acos(-1)}]
     set names {time v(xdut.xana.gate) v(sw) v(out) v(xdut.xana.samp_n) v(xdut.xana.strobe)
         v(code3) v(code2) v(code1) v(code0) v(done) v(at_limit)
-        i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in) v(xdut.xana.xcore.inner)}
+        i(vpa) i(vdd) i(vcas) i(vvb) i(vrf) v(rf_in) v(xdut.xana.xcore.xstack.inner)
+        v(xdut.xana.xcore.xstack.casg) v(vcas)}
     foreach bit {3 2 1 0} {
-        lappend names v(xdut.xana.xcore.bank_top${bit}) v(xdut.xana.xcore.bank_mid${bit})
+        lappend names v(xdut.xana.xcore.xbank.bank_top${bit}) v(xdut.xana.xcore.xbank.bank_mid${bit})
     }
     set table [dict create]
     foreach name $names {
@@ -62,11 +63,13 @@ proc synthetic_run {args} {
         dict set row i(vvb) 0.0
         dict set row i(vrf) -0.001
         dict set row v(rf_in) 0.6
-        dict set row v(xdut.xana.xcore.inner) 1.0
+        dict set row v(xdut.xana.xcore.xstack.inner) 1.0
+        dict set row v(xdut.xana.xcore.xstack.casg) [expr {0.9 + 0.5 * (1.0 + sin(2 * $pi * $time / $period))}]
+        dict set row v(vcas) [expr {1.5 + 0.002 * cos(2 * $pi * $time / $period)}]
         foreach bit {3 2 1 0} {
             set upper [expr {$bit == 1 ? [dict get $options bank1_upper] : 1.5}]
-            dict set row v(xdut.xana.xcore.bank_mid${bit}) 0.5
-            dict set row v(xdut.xana.xcore.bank_top${bit}) [expr {0.5 + $upper}]
+            dict set row v(xdut.xana.xcore.xbank.bank_mid${bit}) 0.5
+            dict set row v(xdut.xana.xcore.xbank.bank_top${bit}) [expr {0.5 + $upper}]
         }
         foreach name $names {
             dict lappend table $name [dict get $row $name]
@@ -103,6 +106,20 @@ test total-power {40 mW PA plus 12 mW driver} -body {
 test pae {(20.25 - 0.6) mW over 52 mW} -body {
     figure pae_pct
 } -result 37.788
+
+# ---------------------------------------------------------------- cascode gate
+
+test casg-levels {a gate swinging 0.9 to 1.9 V gives both levels} -body {
+    list [figure casg_low_v] [figure casg_high_v]
+} -result {0.900 1.900}
+
+test vcas-ripple {2 mV of amplitude on vcas is 4 mV peak to peak} -body {
+    figure vcas_ripple_mv
+} -result 4.000
+
+test casg-missing {a run without the cascode gate fails} -body {
+    branch_figures::measure [synthetic_run drop v(xdut.xana.xcore.xstack.casg)] $settings
+} -returnCodes error -match glob -result {*no column v(xdut.xana.xcore.xstack.casg)}
 
 # ---------------------------------------------------------------- switching
 
@@ -169,43 +186,43 @@ test stress-bank-worst {a bank switch at 3.1 V beats the cascode's 2.9 V} -body 
 } -result 3.10
 
 test stress-missing-node {a table without a stress node fails} -body {
-    branch_figures::measure [synthetic_run drop v(xdut.xana.xcore.bank_mid2)] $settings
-} -returnCodes error -match glob -result {*no column v(xdut.xana.xcore.bank_mid2)}
+    branch_figures::measure [synthetic_run drop v(xdut.xana.xcore.xbank.bank_mid2)] $settings
+} -returnCodes error -match glob -result {*no column v(xdut.xana.xcore.xbank.bank_mid2)}
 
 # ---------------------------------------------------------------- code sweep
 
-proc rising_von {crossing} {
+# Von rising 0.1 V a code, from -0.01 V at code 8 to +0.09 V at code 9
+proc rising_von {} {
     set pairs {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend pairs $code [expr {-0.5 + 0.1 * ($code - $crossing) + 0.54}]
+        lappend pairs $code [expr {0.1 * ($code - 8) - 0.01}]
     }
     return $pairs
 }
 
-test crossing-single {Von rising 0.1 V a code crosses +40 mV once, at code 9} -body {
-    branch_figures::crossing [rising_von 9] 0.040 0.080
-} -result {crossings 1 crossing_code 9 dip_ok 1}
+test search-single {a +40 mV target between codes 8 and 9 stops the search at 8} -body {
+    branch_figures::search_result [rising_von] 0.040
+} -result {result_code 8 crossings 1}
 
-test crossing-order {the codes may come in any order} -body {
+test search-order {the codes may come in any order} -body {
     set reversed {}
-    foreach {code von} [rising_von 9] {
+    foreach {code von} [rising_von] {
         set reversed [linsert $reversed 0 $code $von]
     }
-    branch_figures::crossing $reversed 0.040 0.080
-} -result {crossings 1 crossing_code 9 dip_ok 1}
+    branch_figures::search_result $reversed 0.040
+} -result {result_code 8 crossings 1}
 
-test crossing-shallow {a dip of only 60 mV two codes below the crossing fails the dip} -body {
-    set pairs {0 -0.3 1 -0.2 2 -0.1 3 -0.02 4 0.01 5 0.05 6 0.1}
-    dict get [branch_figures::crossing $pairs 0.040 0.080] dip_ok
-} -result 0
+test search-target {a +100 mV target stops the search one code higher} -body {
+    dict get [branch_figures::search_result [rising_von] 0.100] result_code
+} -result 9
 
-test crossing-none {Von above target at every code crosses nowhere and ends at code 0} -body {
-    branch_figures::crossing {0 0.3 1 0.4 2 0.5} 0.040 0.080
-} -result {crossings 0 crossing_code 0 dip_ok 1}
+test search-none {Von above target at every code runs the search down to code 0} -body {
+    branch_figures::search_result {0 0.3 1 0.4 2 0.5} 0.040
+} -result {result_code 0 crossings 0}
 
-test crossing-twice {Von that dips back below target crosses three times} -body {
-    dict get [branch_figures::crossing {0 -0.2 1 0.1 2 -0.1 3 0.2} 0.040 0.080] crossings
-} -result 3
+test search-twice {the search stops at the upper crossing when Von dips back below} -body {
+    branch_figures::search_result {0 -0.2 1 0.1 2 -0.1 3 0.2} 0.040
+} -result {result_code 2 crossings 3}
 
 # ---------------------------------------------------------------- trim
 

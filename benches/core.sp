@@ -1,0 +1,91 @@
+core: pa_core on the board model with bench drives, typical calibrated code
+* ------------------------------------------------------------------------------
+* core.sp  Output power of the core at the typical calibrated code
+* ------------------------------------------------------------------------------
+.include ../netlist/pa_core.spice
+.include ../netlist/board.spice
+
+* ---------------------------------------------------------------- stimulus
+.param code   = 7
+.param period = {1/fcarrier}
+.param tedge  = 50p
+.param tlag   = 30p
+.param bit3   = {floor(code/8)}
+.param bit2   = {floor(code/4) - 2*floor(code/8)}
+.param bit1   = {floor(code/2) - 2*floor(code/4)}
+.param bit0   = {code - 2*floor(code/2)}
+
+* ---------------------------------------------------------------- sources
+Vdd    vdd_src  0 {vdd}
+Rdd    vdd_src  vdd 0.1
+Vcas   vcas_src 0 {vcas}
+Rcas   vcas_src vcas 0.5
+Vpa    vpa_src  0 {vpa}
+Rpa    vpa_src  vpa 0.05
+
+* Bench drives in place of pa_driver, 50% duty at the vdd/2 crossings. The
+* cascode gate drive swings to vdd, rises tlag after the switch gate and falls
+* with it.
+Vgate  gate_src 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2 - tedge} {period})
+Rgate  gate_src gate 1
+Vcasd  casd_src 0 pulse(0 {vdd} {period/2 + tlag} {tedge} {tedge} {period/2 - tedge - tlag} {period})
+Rcasd  casd_src cas_drive 5
+
+Vc3    c3_src 0 {bit3*vdd}
+Vc2    c2_src 0 {bit2*vdd}
+Vc1    c1_src 0 {bit1*vdd}
+Vc0    c0_src 0 {bit0*vdd}
+Rc3    c3_src code3 200
+Rc2    c2_src code2 200
+Rc1    c1_src code1 200
+Rc0    c0_src code0 200
+
+* ---------------------------------------------------------------- core and loads
+* Pad, wire and sensor divider as the branch loads sw.
+xcore  gate cas_drive sw vcas code3 code2 code1 code0 vdd 0 pa_core
+xpad   sw 0 cparasitic C=100f
+xwire  sw 0 cparasitic C=30f
+xsense sw 0 cparasitic C=120f
+xboard vpa sw out board
+Rload  out 0 {rload}
+
+* ---------------------------------------------------------------- run
+* 20 cycles; power over the last four.
+.control
+set num_threads=1
+save v(sw) v(gate) v(out) v(vdd) i(vpa) v(vpa) v(xcore.xstack.inner)
+tran 2p 14.2857n 0 5p
+let rl = @rload[resistance]
+let out_squared = v(out)*v(out)
+let pa_power = -v(vpa)*i(vpa)
+let cascode_vds = v(sw) - v(xcore.xstack.inner)
+let out_mean_square = 99
+let pa_watts = 99
+let von_volts = 99
+let cascode_steady = 99
+meas tran out_mean_square avg out_squared from=11.4286n to=14.2857n
+meas tran pa_watts avg pa_power from=11.4286n to=14.2857n
+meas tran cascode_steady max cascode_vds from=11.4286n to=14.2857n
+let vhalf = v(vdd)[0]/2
+meas tran von_volts find v(sw) when v(gate)=vhalf rise=20
+if (out_mean_square > 90) | (pa_watts > 90) | (pa_watts <= 0) | (von_volts > 90) | (cascode_steady > 90)
+  echo "core: a measure failed"
+  quit 1
+end
+
+* The whole-run peak includes the first turn-off from rest.
+let dbm = 10*log10(out_mean_square/rl/1e-3)
+let de  = 100*out_mean_square/rl/pa_watts
+let vonm = 1000*von_volts
+let cascode = vecmax(cascode_vds)
+let switch = vecmax(v(xcore.xstack.inner))
+echo "pout_dbm = $&dbm"
+echo "de_pct = $&de"
+echo "von_mv = $&vonm"
+echo "cascode_vds_peak_v = $&cascode"
+echo "cascode_vds_steady_v = $&cascode_steady"
+echo "switch_vds_peak_v = $&switch"
+quit 0
+.endc
+
+.end
