@@ -16,7 +16,7 @@ IMAGE    := build/rtl/cal_sar.vvp
 BENCHES := branch duty35 offset qsweep core branch-rf-late branch-rf-mid \
            code-sweep code-step driver-duty strobe-phase
 
-.PHONY: all netlists rtl test check signoff clean crossings $(BENCHES)
+.PHONY: all netlists rtl test check signoff clean crossings attempt $(BENCHES)
 
 all: netlists rtl
 
@@ -80,3 +80,14 @@ crossings: all
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
+
+# ---------------------------------------------------------------- recorded attempts
+# A recorded attempt is a patch in doc/attempts, applied to a copy of the
+# tracked tree, for example
+#   make attempt ATTEMPTS="cas-pullup-48u samp-from-taper" BENCH=branch CORNER=tt
+attempt:
+	@test -n "$(ATTEMPTS)" -a -n "$(BENCH)" || { echo "attempt: give ATTEMPTS and BENCH"; exit 2; }
+	rm -rf build/attempt && mkdir -p build/attempt
+	git ls-files | tar -cf - -T - | tar -xf - -C build/attempt
+	for name in $(ATTEMPTS); do patch -s -d build/attempt -p1 < doc/attempts/$$name.patch || exit 1; done
+	$(MAKE) -C build/attempt $(BENCH) CORNER=$(CORNER) $(if $(AT),AT=$(AT))

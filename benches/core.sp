@@ -6,7 +6,7 @@ core: pa_core on the board model with bench drives, typical calibrated code
 .include ../netlist/board.spice
 
 * ---------------------------------------------------------------- stimulus
-.param code   = 7
+.param code   = 6
 .param period = {1/fcarrier}
 .param tedge  = 50p
 .param tlag   = 30p

@@ -267,6 +267,50 @@ double-tail stage was tried (records of attempts, section 2) without reaching
 the row. At slow_hot the comparator does not decide at all, and strobe_phase.sp
 makes 4 wrong decisions at ss.
 
+3.8 StrongARM too slow inside one on-time
+-----------------------------------------
+A PMOS-input StrongARM stacks its latch under the tail and the pair, and in
+this kit Vtn + |Vtp| is about 1.1 V at tt and more than the 1.08 V supply at ss
+and -40 C. Its outputs settled near 0.55 V with both latch devices barely on,
+regeneration took 200 to 260 ps at tt, and at slow_cold it did not decide at
+all inside the 280 ps between the strobe and turn-off. Double-tail variants
+stalled in the same mid-rail region or decided with the wrong sign at some
+corners. The sample is now frozen for the rest of the decision window (3.9),
+which gives the StrongARM 2 to 3 ns.
+
+3.9 Frozen sample broke the divider
+-----------------------------------
+The first held-sample sensor put a freeze switch in series with each sampler.
+While frozen, and whenever the tap rose past the point where the NMOS switch
+turns off, the hold capacitor left the divider, and the rhigh path then moved
+the tap's DC level with a time constant near 15 ns. At tt the tap sat near
+-40 mV at turn-on instead of +50 mV, and 19 of 20 samples missed 60 mV. The
+sensor now has two stages: the first samples the tap in every off-time whether
+or not the sample is frozen, and a transfer switch, closed early in each
+on-time until hold rises, copies it onto the capacitor that the comparator
+reads.
+
+3.10 Sensor read Von high in the branch
+---------------------------------------
+In the branch at tt the search ran down to code 1 although Von was +66 mV at
+code 6 when it was decided (records of attempts, section 3). SW falls at about
+8 V/ns through the gate's crossing, and samp_n, from a weak inverter on the
+first taper stage, fell in about 100 ps, so the samplers kept following the
+tap for about 50 ps and the 197 fF first stage lagged the tap by a further
+25 ps. samp_n now comes from an n-heavy inverter on the gate node with a sharp
+fall, and the reading is within about 10 mV at tt. At the slow corners the
+same inverter is 20 ps slower relative to the gate, and the reading is low
+by 130 mV or more. This stays open.
+
+3.11 Offset bench decided before the tap settled
+------------------------------------------------
+The offset deck's first window came 5.7 ns after sw started to swing, while the
+tap settles through rhigh in about 16 ns, and a successive search never leaves
+the half that a wrong first decision picks. Its search steps were 200 ps
+current pulses integrated with 50 ps time steps and came out 3 to 6% off. sw
+now sits at the waveform's mean before the first half-sine, the first window
+opens two windows later, and each step is a 3 ns ramp.
+
 4 Benches and logic
 ===================
 
@@ -299,18 +343,48 @@ default reltol and a 20 ns window ending at 282 ns bring it to 13.8 minutes,
 still over the 8-minute budget. Most of the rest is the 238 transistors
 evaluated at every step.
 
-5 Open at the slow corners
-==========================
+4.5 Decks ran every corner at the typical supplies
+-------------------------------------------------
+The first cut's decks defined ``.param vdd=1.2 vpa=1.0 vcas=1.5`` after the
+corner's own values, and ngspice keeps the last definition, so qsweep,
+offset, core_sweep and the other decks ran at the typical supplies at every
+corner. No deck defines a supply now.
 
-The driver bench (driver_duty.sp) at ss, 1.08 V, 85 C and -40 C gives a
-hold-to-turn-on skew of 31 to 35 ps against the 10 ps budget, because the
-single NOR that makes samp_n does not track the three-stage taper. Feeding it
-from the second taper stage made samp_n late by 16 to 33 ps at tt. At 35% duty
-the strobe rises at about 55% of the on-time at ss and falls only 0.4 ps before
-turn-off at 85 C. Both are work for the corner stage.
+4.6 Logic reset missed at power-up
+----------------------------------
+cal_sar's reset acts on rst_n's falling edge, and rst_n started low, so the
+code stayed at 0000 until the first clock edge at 3 ns, and the bank was still
+switching from code 0 when rf_in started. The first turn-offs then put 3.71 V
+on the cascode at tt. The bench now takes rst_n low at 0.2 ns, starts rf_in at
+10 ns and releases reset at 30 ns.
 
-In the first sign-off run the vb trim at slow_hot and slow_cold stopped at its
-first point: with vb at 0 V the stretch stage never released at ss, and the gate
-stayed high for the whole run, so the switch was held on. The duty measure now
-reads a level that never crosses as 0% or 100%, so the trim goes on, but the
-hazard stays open: a vb pin at 0 V at the slow corners holds the switch on.
+4.7 vb trim stalled at the knee
+-------------------------------
+The duty rises with vb up to rf_in's own high time and then stays flat near
+52%, so the regula falsi trim took more than ten runs to reach 50.0 +- 0.1%.
+It now allows sixteen runs (twelve to fourteen are used).
+
+5 Calibration search
+====================
+
+5.1 Binary search below its result
+----------------------------------
+A binary search tries codes down to three below its result, and at fast_cold
+the cascode sees 3.49 V at code 3 and 3.36 V at code 4 in steady state, while a
+result at code 6 would need the row held there (``make core CORNER=fast_cold
+AT=code=3,4,5,6``). The search now steps down one code per clock from 1111 and
+keeps the first code whose Von reads at or below the target. A decision is read
+half a clock after its window closes, so the code under test is one below the
+one being decided, and a kept code comes back up by one. A one-code step settles
+within 10 mV in 6.1 to 8.2 ns near the crossings (code_step.sp, tt, slow_cold and
+fast_cold), and the comparator freezes its sample about 8.6 ns after the code
+changes. A search takes 16 clocks to reach code 0, about 230 ns after reset
+release, and 173 ns at tt.
+
+5.2 Target
+----------
+Near the crossings Von rises 90 to 170 mV a code (``make core``, every corner),
+and it reaches the row at +120 mV. A target of +75 mV at SW (vref 18.75 mV)
+keeps the Von at the code where a correct search stops between +35 and +73 mV
+at every corner with bench drives, with room for about 45 mV of sensor error
+either way.

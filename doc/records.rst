@@ -8,14 +8,15 @@ Records of attempts
 =====================
 
 Each section records the attempts at one unmet binding row: what was changed
-and why, the figures and the run. The attempt runs were made on scratch copies
-of the named decks with the change applied; those copies and their generators
-are not part of the repository, so the commands below cannot be rerun from it.
-All figures are from the schematic at tt (27 C, vdd 1.2 V, vpa 1.0 V, vcas
-1.5 V).
+and why, the figures and the run. Sections 1 and 2.1 to 2.3 record the first
+cut, whose attempt runs were made on scratch copies of the named decks; those
+copies are not part of the repository, so their commands cannot be rerun from
+it, and their figures are from the schematic at tt (27 C, vdd 1.2 V, vpa 1.0 V,
+vcas 1.5 V). From section 2.4 on, each attempt is a patch in doc/attempts or
+the committed design, and the command given reruns it.
 
-1 Switch-node voltage at turn-on
-================================
+1 Switch-node voltage at turn-on, first cut
+===========================================
 
 The row is the magnitude of Von, at most 120 mV at every corner, calibrated. The search needs
 Von to cross +40 mV once inside the bank. The runs are copies of core_sweep.sp
@@ -188,3 +189,135 @@ which caps a resistively loaded preamplifier at a gain of 2 to 4. The first
 stage of the double-tail integrates to about 1 V within 60 ps of the strobe,
 before the preamplifier has settled. About ten times of gain ahead of the
 latch, or a latch whose own offset is a few mV, is needed.
+
+2.4 Attempts on the held-sample comparator
+------------------------------------------
+
+The comparator now freezes the sample on the fourth strobe of each decision
+window and evaluates a PMOS-input StrongARM for the rest of the window, behind a
+two-stage sampler (design notes, section 3). The table gives the 20-sample
+result of offset.sp at tt (``make offset CORNER=tt``, which runs the 20
+samples through signoff) for each bench and design that was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Within 60 mV
+     - Worst
+     - Run
+   * - 1
+     - Sample frozen by a switch in series with the sampler
+     - 1 of 20
+     - +411.9 mV
+     - offset, tt, 20 samples, first held-sample sensor
+   * - 2
+     - Two-stage sampler, the first stage unchanged in every cycle
+     - 17 of 20
+     - +64.3 mV (seed 9)
+     - offset, tt, 20 samples
+   * - 3
+     - Bench: sw at its mean before the first window, the search starting two
+       windows later, and 3 ns search steps in place of 200 ps ones, which
+       came out 3 to 6% off
+     - 18 of 20
+     - +60.8 mV (seed 9)
+     - ``make offset CORNER=tt`` on the committed design
+
+In the last run 17 samples lie between -11.9 and -3.6 mV and three lie at
++59.0, +60.2 and +60.8 mV (seeds 6, 15 and 9). With the mismatch of one device
+group switched on at a time, the latch pMOS alone gives +62.5 and +66.7 mV for
+seeds 6 and 9 and the latch nMOS +50.7 mV for seed 15, while the input pair
+and the sensor add less than 5 mV (scratch runs with a copy of the kit's
+mismatch model that keeps every draw). Latch devices of four 1.5 x 0.5 um
+instances a side brought seeds 6 and 9 to +16.9 and +8.2 mV, but at slow_cold
+the latch then did not resolve 0.6 mV before the window closed. The row stays
+unmet at a best figure of 60.8 mV.
+
+3 Switch-node voltage at turn-on, driven cascode gate
+=====================================================
+
+With the driven cascode gate, Von crosses the +75 mV target once inside the
+bank at every corner with bench drives (``make core CORNER=<corner>
+AT=code=0,1,...,15``) and with the driver (``make code-sweep CORNER=<corner>
+DUTIES=50``). The row is judged at the code that the search finds, so the
+sensor's reading at turn-on decides it. The table gives the branch runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+     - Run
+   * - 1
+     - samp_n from the first taper stage through a weak inverter, cas_drive
+       pull-up turned on by a 48 um nMOS
+     - tt: Von +150 to +180 mV at codes 0 to 5 with no crossing; the search
+       ends at code 2 with Von +163 mV
+     - ``make attempt ATTEMPTS="cas-pullup-48u samp-from-taper" BENCH=branch
+       CORNER=tt``
+   * - 2
+     - As 1 with a 16 um pull-up nMOS, so the cascode gate rises after the
+       switch conducts
+     - tt: Von crosses between codes 5 and 6 (+66 mV at code 6 when the
+       search decided), but the samplers follow SW about 50 ps past turn-on
+       and read it 100 mV or more high, so the search runs down to code 1
+       and done comes after the measuring window
+     - ``make attempt ATTEMPTS=samp-from-taper BENCH=branch CORNER=tt``
+   * - 3
+     - samp_n from an n-heavy inverter on the gate node itself, with a sharp
+       fall
+     - tt +50 mV at code 6, fast_hot -10 mV at code 6, fast_cold +84 mV at
+       code 8: met. slow_hot +203 mV at code 6 and slow_cold +334 mV at code
+       8: unmet, because samp_n then falls 49 to 51 ps after the gate's
+       crossing (31 ps at tt) and SW falls at 8 to 10 V/ns there, so the
+       sensor reads Von low and the search stops early
+     - ``make branch CORNER=<corner>``, committed design
+
+The row stays unmet at slow_hot and slow_cold. Analysis: near the crossing SW
+still falls at 8 to 10 V/ns when the gate crosses vdd/2, so each picosecond of
+difference between the sampler's opening and the gate's crossing is 8 to 10 mV
+at SW, and the two paths differ by about 20 ps over the corners. The next step
+is a sampler opened by a replica of the gate's last stage, so that both track,
+together with a sampler time constant of a few picoseconds.
+
+4 Peak drain-source voltage on the hv devices
+=============================================
+
+The row holds at every code that the search visits in steady state (``make
+core`` and ``make code-sweep``), but the whole-run peak includes the bank
+switching during the search. The table gives the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+     - Run
+   * - 1
+     - First bank driver: units switched off in about 1.5 ns and on in about
+       5 ns
+     - tt: 3.83 V at code 3 and 3.79 V at code 7 during the search, against
+       settled peaks of 3.19 and 2.75 V; SW reached 4.14 V at a step from
+       8 to 7
+     - design notes, section 2.12; the branch of attempt 1 in section 3
+   * - 2
+     - Clamp reference 0.96 vcas in place of 0.89 vcas, which lifts the
+       inner node
+     - fast_cold: 3.24 V at code 5 in steady state, against 3.35 V
+     - ``make core CORNER=fast_cold AT=code=5,6``
+   * - 3
+     - Bank driver that switches units on about 2 ns and off about 6 ns after
+       the code bit
+     - tt 2.93 V and fast_hot 3.14 V: met. slow_cold 3.40 V and fast_cold
+       4.24 V during the search: unmet. At fast_cold the peak falls where the
+       search goes from 8 to 7 and back to 8
+     - ``make branch CORNER=<corner>``, committed design
+
+The row stays unmet at slow_cold and fast_cold. The transient at fast_cold
+comes from the step back from the speculative code, where bit 3 switches on
+while three bits switch off; slower turn-off of many units at once, or a search
+that does not step below its result, are the next steps.

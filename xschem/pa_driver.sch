@@ -194,7 +194,7 @@ C {lab_pin.sym} 60 1990 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 20 2020 0 0 {name=l123 lab=t1}
 C {lab_pin.sym} 60 2020 0 1 {name=l124 lab=vdd}
 T {strong: turns the output PMOS off before the NMOS turns on} 110 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2020 0 0 {name=MN14 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2020 0 0 {name=MN14 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1990 0 1 {name=l125 lab=pull_n}
 C {lab_pin.sym} 820 2050 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 780 2020 0 0 {name=l127 lab=t1}

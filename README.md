@@ -2,89 +2,97 @@
 
 flume-tank is one self-tuning class E branch of a 1.4 GHz outphasing transmitter
 on IHP SG13G2. A tapered inverter chain drives an sg13_lv switch under an
-sg13_hv cascode. A 4-bit binary-weighted cap_cmim bank at the switch node (SW)
-sets the relative tank resonance q = 1/(w0 sqrt(Lf Csw)), and a start-up
-successive search in SystemVerilog moves the code until the switch-node voltage
-sampled just before turn-on (Von) crosses a small positive target. The feed
-coil, the series output filter and the 20 ohm load are a lumped board model
-outside the core.
+sg13_hv cascode whose gate is driven through a coupling capacitor. A 4-bit
+binary-weighted cap_cmim bank at the switch node (SW) sets the relative tank
+resonance q = 1/(w0 sqrt(Lf Csw)), and a start-up search in SystemVerilog
+steps the code down from 1111 until the switch-node voltage sampled just
+before turn-on (Von) falls to a small positive target. The feed coil, the
+series output filter and the 20 ohm load are a lumped board model outside the
+core.
 
 ```
- rf_in --> [pa_driver] --gate--> [pa_core: switch, cascode, q bank] --sw--> board model --> 20 ohm
-              |  samp_n, strobe                    |  sw
-              v                                    v
-         [zvs_sensor: 1/4 divider, sw and vref samplers] --hold_sw, hold_ref--> [strongarm] --cmp--+
-                                                                                     ^ decide       |
- clk_cal 87.5 MHz, rst_n, pol ----------------------------> [cal_sar] --------------+--------------+
-                                                                 |
-                                                                 +--code[3:0]--> pa_core
+ rf_in --> [pa_driver] --gate, cas_drive--> [pa_core: pa_stack, q_bank, bank_driver] --sw--> board model --> 20 ohm
+              |  samp_n, strobe                          |  sw
+              v                                          v
+         [zvs_sensor: 1/4 divider, sw and vref samplers] --hold_sw, hold_ref--> [strongarm] --cmp, valid--+
+                         ^ hold                                                   ^ decide             |
+ clk_cal 87.5 MHz, rst_n, pol ------------------------------------------> [cal_sar] -----------------+
+                                                                              |
+                                                                              +--code[3:0]--> pa_core
 ```
+
+The specification places the cascode gate at 1.5 V from a pin. The vcas pin
+still sets the gate's bias, the clamp's reference and the bank drivers' rail,
+but the gate is no longer held static: a 29.7 pF cap_cmim couples a copy of the
+switch's gate pulse onto it and a clamp fixes its low level near 0.75 V. With
+the gate held at 1.5 V, the first cut showed SW stalling near 0.45 V before
+turn-on at every code and corner, because below about vcas - Vth the cascode
+conducts again and the tank must remove the inner node's and the channel's
+charge (design notes, section 2.7). The swing was added so that the inner node
+stays low while the switch is off. It comes from an lv stage on vdd, because a
+vcas-powered hv stage was too weak and drew about 21 mW (design notes, section
+2.9), so the vcas pin carries only the clamp's and the bank drivers' current
+and is driven through 0.5 ohm in the benches.
 
 ## Status
 
-This is the first cut of the whole branch on schematic transistors, with the
-calibration logic running in Icarus through ngspice's d_cosim. The driver,
-bank, sensor, comparator and search operate together at every corner, and
-output power, drain efficiency, calibration time, peak Vds and supply power
-meet their rows at every corner on the schematic. These binding rows are unmet
-and stand in `signoff/pending`:
+This is the second cut of the whole branch on schematic transistors, with the
+calibration logic running in Icarus through ngspice's d_cosim. The search finds
+a crossing inside the bank at every corner, and at tt every binding row of the
+branch is met. Nothing is drawn yet. The rows below are unmet and stand in
+`signoff/pending` with their attempts:
 
-- Von never falls below about +0.40 V at any code or corner, because the
-  hard-biased cascode conducts again below vcas - Vth and SW stalls while the
-  tank removes its charge. The search therefore ends at code 0 with at_limit
-  high, which also misses the code rows. Five attempts are recorded in the
-  records of attempts, section 1.
-- The comparator's random offset exceeds the 60 mV row in 7 of 20 samples,
-  and 4 samples never flip inside the bench's sweep (records of attempts,
-  section 2).
+- Von at slow_hot (+203 mV) and slow_cold (+334 mV). The samplers open 49 to
+  51 ps after the gate's crossing there, against 31 ps at tt, while SW still
+  falls at 8 to 10 V/ns, so the sensor reads Von low and the search stops two
+  codes early (records of attempts, section 3). Output power at slow_hot
+  (10.68 dBm) follows from the early code.
+- Peak Vds on the hv cascode at slow_cold (3.40 V) and fast_cold (4.24 V),
+  both at the search's step from code 8 to 7 and back, when bit 3 switches on
+  while three bits switch off (records of attempts, section 4).
+- Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
+  +60.8 mV, set by the latch devices' mismatch (records of attempts, section
+  2.4).
 
-A search made without RF ends silently inside the bank, the strobe outlasts
-the on-time at the slow corners and at 35% duty, and the branch bench takes
-longer than its CPU budget. These are open items of the same list. Layout,
-the real-number model, the logic's bench and flow, the planted faults and the
-datasheet are later stages.
+The lv clamp's gate sits above the lv rating against its bulk, and the
+driver's last on-time with rf_in stopping high exceeds 0.55 of the period
+when vb is left far from its trim. Both are open items of the same list.
+Layout, the real-number model, the logic's bench and flow, the planted faults
+and the datasheet are later stages.
 
 ## Results
 
-The table gives the main figures at typical (tt, 27 C, vdd 1.2 V, vpa 1.0 V,
-vcas 1.5 V), each with the run that made it. All figures are from the
-schematic.
+The table gives the branch figures at each corner, from `make branch
+CORNER=<corner>` (the bench that sign-off runs), on the schematic. Corners are
+those of the locked limits (vdd 1.08 V at the slow corners and 1.32 V at the
+fast ones, vpa 0.95 and 1.05 V, -40 and 85 C).
 
-| Row | Limit | Figure | Status | Run |
-| --- | --- | --- | --- | --- |
-| Output power | at least 11 dBm | 12.32 dBm | met at tt | branch, tt |
-| Drain efficiency | at least 35% | 43.3% | met at tt | branch, tt |
-| Switch-node voltage at turn-on | at most 120 mV | +454 mV | unmet | branch, tt |
-| Calibration time | at most 300 ns | 204.7 ns | met at tt | branch, tt |
-| Peak Vds, sg13_hv devices | at most 3.3 V | 2.83 V | met at tt | branch, tt |
-| Peak Vds, lv switch | at most 1.3 V | 1.05 V | met at tt | branch, tt |
-| Total supply power | at most 70 mW | 53.9 mW | met | branch, tt |
-| Calibrated code | 4 to 11 at tt | 0 (at_limit high) | unmet | branch, tt |
-| Code margin | at least 1 | 0 | unmet | branch, tt |
-| q at code 0 | at least 1.30 | 1.335 | met | qsweep, tt |
-| q at code 15 | at most 1.05 | 1.026 | met | qsweep, tt |
-| Sensor and comparator offset | at most 60 mV in 20 samples | 143 mV, and 4 samples with no flip | unmet | offset, tt, 20 samples |
-| Power-added efficiency (stretch) | 40% | 31.7% | unmet | branch, tt |
-| Drain efficiency at 35% duty (stretch) | 30% | 43.2% | met at tt | duty35, tt |
+| Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power (dBm) | at least 11 | 12.41 | 10.68 | 11.30 | 12.88 | 13.21 |
+| Drain efficiency (%) | at least 35 | 43.6 | 37.1 | 43.8 | 42.9 | 48.2 |
+| Von (mV) | magnitude at most 120 | +50 | +203 | +334 | -10 | +84 |
+| Calibration time (ns) | at most 300 | 173.6 | 175.2 | 163.7 | 172.8 | 156.3 |
+| Peak Vds, hv devices (V) | at most 3.3 | 2.93 | 2.57 | 3.40 | 3.14 | 4.24 |
+| Peak Vds, lv switch (V) | at most 1.3 | 0.72 | 0.71 | 0.69 | 0.75 | 0.74 |
+| Calibrated code | 4 to 11 at tt | 6 | 6 | 8 | 6 | 8 |
+| Code margin | at least 1 | 6 | 6 | 7 | 6 | 7 |
+| Total supply power (mW) | at most 70 at tt | 67.3 | 51.2 | 51.0 | 79.7 | 78.2 |
+| PAE (%, stretch) | 40 at tt | 25.8 | 22.8 | 26.4 | 24.3 | 26.7 |
 
-The branch and duty35 figures come from `signoff sim signoff/flume_tank.toml
-branch --corner tt` (and duty35), the q figures from qsweep and the offset
-from the 20 samples of offset, each run through signoff. Power-added
-efficiency is (Pout - P_rf_in) / (P_PA + P_driver).
+Other figures, each from the named run on the schematic:
 
-The branch at the other corners gives the figures below, from the same bench
-(fast corners in a whole `signoff run`, slow corners in `signoff sim` at each
-corner).
+| Figure | Limit | Result | Run |
+| --- | --- | --- | --- |
+| q at code 0 | at least 1.30 | 1.511 | `make qsweep CORNER=tt` |
+| q at code 15 | at most 1.05 | 1.031 | `make qsweep CORNER=tt` |
+| Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.8 mV | `make offset CORNER=tt` |
+| Drain efficiency at 35% duty (stretch) | 30% | 45.8% at tt, code 15 | `make duty35 CORNER=tt` |
+| Core output power, bench drives, code 6 | at least 11 dBm (next stage's row) | 12.40 dBm at tt | `make core CORNER=tt` |
 
-| Corner | Pout (dBm) | DE (%) | Von (mV) | Peak Vds hv / switch (V) | Code |
-| --- | --- | --- | --- | --- | --- |
-| slow_hot | 11.25 | 40.0 | +442 | 2.72 / 1.02 | 0 |
-| slow_cold | 11.79 | 44.8 | +404 | 2.88 / 1.03 | 0 |
-| fast_hot | 12.72 | 41.6 | +472 | 2.98 / 1.05 | 0 |
-| fast_cold | 13.14 | 45.8 | +470 | 3.22 / 1.12 | 0 |
-
-Calibration settles in 204.7 ns at every corner, and the search ends at code 0
-with at_limit high at every corner.
+Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
+driver draws 27 mW of it at tt, about half for the cascode gate's coupling
+charge.
 
 ## Commands
 
@@ -101,44 +109,43 @@ installed on the machine. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the list in `signoff/pending`, which CI prints.
 
-Other targets: `make qsweep`, `make offset`, `make duty35`, `make
-branch-rf-late` and `make code-sweep`, each at `CORNER` (default tt).
+Other targets, each at `CORNER` (default tt): `qsweep`, `offset`, `core`,
+`duty35`, `code-step`, `driver-duty`, `strobe-phase`, `branch-rf-late` and
+`branch-rf-mid` (rf_in starting 150 ns after reset release, or between the
+first two decisions), and `code-sweep` (with `LFEED`, `XEXCESS`, `DUTIES` and
+`CODES`). A deck's parameter goes through `AT`, for example `make core
+CORNER=slow_hot AT=code=0,1,2,3`. `make crossings` runs the shortest bench of
+each block at the crossing corners of benches/crossings.toml, and `make attempt
+ATTEMPTS=... BENCH=...` reruns a recorded attempt from doc/attempts.
 
 ## CPU time
 
-The table gives the CPU time of one run of each bench at typical, on one core.
+The table gives the CPU time of one run of each bench, on one core.
 
-| Bench | CPU time |
-| --- | --- |
-| branch (vb trim and whole branch) | 13.8 min |
-| duty35 | 14.1 min |
-| offset, one sample | 76 to 111 s |
-| qsweep | about 5 s |
-| strobe_phase | 24 to 28 s |
-| driver_duty | about 60 s |
-| cascode_ron | under 1 s |
-| core_sweep, 48 runs | 705 s |
+| Bench | CPU time | Run |
+| --- | --- | --- |
+| branch (vb trim and whole branch) | 5.7 to 9.1 min over the corners, 7.4 min at tt | `make branch`, each corner |
+| offset, 20 samples | 10.0 min | `make offset CORNER=tt` |
+| core | about 4 s | `make core` |
+| qsweep | about 5 s | `make qsweep` |
+| code_step | about 15 s | code_step.sp at tt |
+| driver_duty | 63 to 115 s | driver_duty.sp, each corner |
 
-The branch and duty35 times are from the signoff runs of the results table;
-the others are from runs of each deck at tt on this machine while the blocks
-were designed.
-
-The branch bench misses its budget of 8 minutes of one core. A 10 ps step
-bound, trtol 10 and a 20 ns window took it from 25 minutes to 13.8, and most
-of what is left is the 238 transistors evaluated at every step.
+The branch bench misses the plan's 5 minutes of one core. Its 260 ns of
+transient evaluates about 420 transistors at an average step of 4 ps.
 
 ## Files
 
 | Folder | Content |
 | --- | --- |
-| xschem/ | leaf schematics: pa_driver, pa_core, zvs_sensor, strongarm |
-| netlist/ | pa_branch.spice (joins the blocks, pad and logic), board.spice (board model) |
+| xschem/ | leaf schematics: pa_driver, pa_stack, q_bank, bank_driver, zvs_sensor, strongarm |
+| netlist/ | pa_core.spice (stack, bank and bank driver), pa_branch.spice (blocks, pad and logic), board.spice (board model) |
 | rtl/ | cal_sar.sv, the calibration search |
-| benches/ | plain ngspice decks: qsweep, offset, strobe_phase, driver_duty, cascode_ron, core_sweep |
+| benches/ | plain ngspice decks: qsweep, core, code_step, offset, strobe_phase, driver_duty; crossings.toml for the crossing corners |
 | scripts/ | Tcl benches and measurements: branch, code_sweep, waves, branch_figures |
 | tests/ | tcltest tests of the measurements; cases/ holds their input tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and records of attempts |
+| doc/ | design review, design notes, records of attempts, and the attempts' patches |
 
 The first version of each schematic was written out by a scratch script from
 a device list; those scripts are not part of the project, and the xschem files
@@ -148,5 +155,5 @@ are the sources that are edited from here on.
 
 ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Tcl 8.6 with tcllib, GNU
 make and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
-installs the Debian packages it uses (tcl, tcllib, make) and stops with
+installs the Debian packages it uses (tcl, tcllib, make, patch) and stops with
 an error if a tool of the machine image is missing.
