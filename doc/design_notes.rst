@@ -97,10 +97,13 @@ With the driver in place of the bench drives, Von stayed between +150 and
 code 2 with Von at +163 mV (branch, tt). The cas_drive pull-up was switched from
 the same stage as the gate's, and the cascode gate started rising before the
 gate crossed vdd/2. Its channel charge lifted SW from -0.08 V to +0.25 V at
-turn-on. The nMOS that turns the pull-up on is now 16 um instead of 48 um, and
-Von at codes 2, 4 and 6 is -48, -85 and +28 mV (``make code-sweep CORNER=tt
-DUTIES=50 CODES="2 4 6"``) at a cost of about 1.5 points of efficiency. An 8 um
-device gave -20, -46 and +81 mV but cost about 4 points.
+turn-on. The nMOS that turns the pull-up on sets how late the cascode gate
+rises. At 16 um instead of 48 um, Von at codes 2, 4 and 6 at tt was -48, -85 and
++28 mV, but at slow_hot the cascode gate then rose so late that the output
+power stayed at 10.4 to 10.5 dBm at every code (``make attempt
+ATTEMPTS=cas-pullup-16u BENCH=code-sweep CORNER=slow_hot DUTIES=50``). At 24 um, Von at codes 4, 5 and 6 is -38, -28 and +42 mV at tt,
+and slow_hot gives 11.1 to 11.2 dBm and 37.6 to 39.4% at codes 4 to 6. At 32 um
+Von at codes 4 and 5 at tt stayed near +35 to +40 mV.
 
 2 Switch, cascode and bank
 ==========================

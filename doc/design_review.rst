@@ -12,10 +12,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, from the requirements and the plan alone. A second review of the plan
-followed. Each finding below gives the failing case, its severity, the fix and
-the run that covers it, with the result of that run. Figures are from the
-schematic. A run at typical names the bench and the corner; runs at the other
-corners are left for the corner stage and say so.
+followed, and the second version of the plan, written after the first cut, was
+reviewed in two more rounds. Each finding below gives the failing case, its
+severity, the fix and the run that covers it, with the result of that run.
+Figures are from the schematic. Sections 2 to 4 give the runs of the first cut,
+whose circuits have since changed; section 5 gives the runs of the second cut.
 
 2 First review
 ==============
@@ -196,3 +197,132 @@ built.
        reach the row; a second gain stage or a larger latch is the next step
      - offset.sp, 20 samples at tt: 9 within 60 mV, 7 outside (worst
        +143 mV), 4 with no flip
+
+5 Review of the second version
+==============================
+
+The findings of the first cut (F1, F2) and of the reviews of the second
+version (V1 to V9) are covered by the runs below, on the second cut's
+schematic. Four findings of the first review are run again because the
+circuit changed under them. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - With a static cascode gate SW stalls near 0.45 V and Von never crosses
+       the target
+     - blocker
+     - Driven cascode gate with a clamped low level (design notes, section
+       2.7)
+     - ``make core AT=code=0,...,15`` at every corner, bench drives: one
+       crossing of +75 mV at codes 4 to 6. ``make code-sweep DUTIES=50`` with
+       the driver: one crossing at tt (between codes 5 and 6), slow_hot (4 and
+       5) and fast_cold (7 and 8). Closed
+   * - F2
+     - The double-tail comparator's offset misses the row
+     - blocker
+     - PMOS-input StrongARM with the sample frozen for the rest of the window,
+       behind a two-stage sampler (design notes, sections 3.8 to 3.11)
+     - ``make offset CORNER=tt``: 18 of 20 samples within 60 mV, worst
+       +60.8 mV. Open, records of attempts section 2.4
+   * - V1
+     - Cascode over 3.3 V at low codes, and a search without strobes ends at
+       the worst code
+     - blocker
+     - Code 1111 in reset and a search that starts with decisions at 1111 and
+       steps down; without a strobe it stays at 1111
+     - ``make core CORNER=fast_cold``: 3.14 V at code 6 and 3.24 V at code 5,
+       one below, in steady state. The whole-run peak of the branch is open
+       at slow_cold and fast_cold (records of attempts, section 4). The run
+       without RF is branch_rf_late (R8 below)
+   * - V2
+     - A last on-time of one RF period drives SW near 6.5 V
+     - major
+     - Every on-time is the AND of rf_in's high time and the vb ramp
+     - driver_duty.sp at every corner: the last on-time with rf_in stopping
+       high is 323 to 331 ps at the 50% trim; with vb left at vdd it is 363 to
+       1036 ps, open. Every branch run stops rf_in high and low inside the peak
+       window
+   * - V3
+     - The coupled gate's levels move with duty, so the stall returns at 35%
+     - major
+     - Clamp from a filtered divider of vcas
+     - branch at tt: cascode gate 0.82 to 1.91 V over the measuring window;
+       at 35% duty the bench-drive sweep keeps Von above the target at every
+       code, so the 35% search keeps code 15 (R9)
+   * - V4
+     - The CPU budget misses the 30-minute CI aim
+     - major
+     - One clock per code step, and the vb trim on the driver and core alone
+     - branch 5.7 to 9.1 minutes of one core over the corners, against the
+       plan's 5. Open; CI time in the README
+   * - V5
+     - Any binary search visits codes below its result
+     - blocker
+     - Downward search; the code one below the one being decided is held for
+       one clock
+     - As V1. The step back from the code below is where the whole-run peak
+       breaks the row at slow_cold (records of attempts, section 4)
+   * - V6
+     - One Von target cannot serve tt and fast_cold within the offset budget
+     - blocker
+     - Target +75 mV at SW; Von rises 90 to 170 mV a code near the crossings
+     - ``make core`` at every corner: the code where a correct search stops
+       has Von between +35 and +73 mV. In the branch the sensor's reading
+       error decides instead (records of attempts, section 3). The branch with
+       the worst seeds is not run (mismatch-branch in signoff/pending)
+   * - V7
+     - RF arriving in the middle of a search ends it at a wrong code
+     - major
+     - A decision without a whole strobe sends the search back to 1111
+     - branch_rf_mid at fast_cold (``make branch-rf-mid CORNER=fast_cold``,
+       rf_in starting 37 ns after reset release, between the first two
+       decisions): the search restarts and ends at code 7 with Von +4 mV, one
+       code above the normal run's code 6
+   * - V8
+     - The vcas-powered gate drive had no port and would put lv devices on
+       1.5 V
+     - major
+     - cas_drive is an lv stage on vdd (design notes, section 2.9); vcas keeps
+       only the clamp and the bank drivers
+     - branch at slow_hot: cascode gate 0.83 to 1.84 V, vcas ripple 10.6 mV
+   * - V9
+     - The preset was defined two ways
+     - major
+     - One definition: when enable rises, out is preset to pol
+     - strobe_phase.sp at tt and slow_cold: no wrong decision, valid in every
+       full window, and out stays at pol with valid low in a window with too
+       few strobes or none
+   * - R3
+     - Crossing lost to duty error, bank loss and corners
+     - blocker
+     - Re-centred bank, code sweep at the corners
+     - As F1; the sweeps at 49.5 and 50.5% duty and at slow_cold and
+       fast_hot are not run (code-sweep-corners in signoff/pending)
+   * - R8
+     - RF late or absent at reset release
+     - major
+     - The search stays at 1111 until decisions are strobed
+     - branch_rf_late at fast_cold (``make branch-rf-late CORNER=fast_cold``,
+       rf_in starting 150 ns after reset release): the code stays at 1111
+       with done low until rf_in runs, then the search ends at code 6, as
+       in the normal run, with Von -30 mV, 282 ns after reset release
+   * - S3
+     - Random offset not in the Von budget
+     - major
+     - Sized comparator, target with room for sensor error
+     - Open: the branch with the offset bench's worst seeds is not run
+   * - R9
+     - 35% duty search runs the wrong way
+     - major
+     - pol high keeps a code whose Von reads above the target
+     - duty35 in the sign-off run (README); the 35% sweep with bench drives
+       peaks in efficiency at code 15 (47.6% at tt, a scratch copy of core.sp
+       at 35% duty). The 35% sweep with the driver is not run

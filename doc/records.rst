@@ -259,36 +259,45 @@ sensor's reading at turn-on decides it. The table gives the branch runs.
      - ``make attempt ATTEMPTS="cas-pullup-48u samp-from-taper" BENCH=branch
        CORNER=tt``
    * - 2
-     - As 1 with a 16 um pull-up nMOS, so the cascode gate rises after the
-       switch conducts
+     - As 1 with a 16 um pull-up nMOS, so that the cascode gate rises after
+       the switch conducts
      - tt: Von crosses between codes 5 and 6 (+66 mV at code 6 when the
        search decided), but the samplers follow SW about 50 ps past turn-on
        and read it 100 mV or more high, so the search runs down to code 1
        and done comes after the measuring window
-     - ``make attempt ATTEMPTS=samp-from-taper BENCH=branch CORNER=tt``
+     - ``make attempt ATTEMPTS="cas-pullup-16u samp-from-taper" BENCH=branch
+       CORNER=tt``
    * - 3
      - samp_n from an n-heavy inverter on the gate node itself, with a sharp
-       fall
-     - tt +50 mV at code 6, fast_hot -10 mV at code 6, fast_cold +84 mV at
-       code 8: met. slow_hot +203 mV at code 6 and slow_cold +334 mV at code
-       8: unmet, because samp_n then falls 49 to 51 ps after the gate's
-       crossing (31 ps at tt) and SW falls at 8 to 10 V/ns there, so the
-       sensor reads Von low and the search stops early
-     - ``make branch CORNER=<corner>``, committed design
+       fall; 16 um pull-up nMOS
+     - tt +50 mV at code 6, fast_hot -10 mV, fast_cold +84 mV: met.
+       slow_hot +203 mV and slow_cold +334 mV: unmet, and slow_hot gives only
+       10.68 dBm
+     - ``make attempt ATTEMPTS=cas-pullup-16u BENCH=branch CORNER=<corner>``
+   * - 4
+     - As 3 with a 24 um pull-up nMOS (committed)
+     - tt +22 mV (code 6), fast_hot +14 mV (code 6), fast_cold -40 mV (code
+       6): met. slow_hot +170 mV (code 6) and slow_cold +294 mV (code 8):
+       unmet
+     - ``make branch CORNER=<corner>``
 
 The row stays unmet at slow_hot and slow_cold. Analysis: near the crossing SW
 still falls at 8 to 10 V/ns when the gate crosses vdd/2, so each picosecond of
 difference between the sampler's opening and the gate's crossing is 8 to 10 mV
-at SW, and the two paths differ by about 20 ps over the corners. The next step
-is a sampler opened by a replica of the gate's last stage, so that both track,
-together with a sampler time constant of a few picoseconds.
+at SW. samp_n falls 32 ps after the gate's crossing at tt, 20 ps at the fast
+corners and 48 to 50 ps at the slow ones, so at the slow corners the sensor
+reads Von some 150 mV low and the search stops two codes early. The next step
+is a sampler opened by a replica of the gate's last stage, so that both paths
+track over the corners, together with a first-stage time constant of a few
+picoseconds.
 
 4 Peak drain-source voltage on the hv devices
 =============================================
 
 The row holds at every code that the search visits in steady state (``make
-core`` and ``make code-sweep``), but the whole-run peak includes the bank
-switching during the search. The table gives the runs.
+core`` and ``make code-sweep``), but the whole-run peak of the branch also
+takes in the bank switching during the search and the stops of rf_in. The
+table gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -301,23 +310,27 @@ switching during the search. The table gives the runs.
      - First bank driver: units switched off in about 1.5 ns and on in about
        5 ns
      - tt: 3.83 V at code 3 and 3.79 V at code 7 during the search, against
-       settled peaks of 3.19 and 2.75 V; SW reached 4.14 V at a step from
-       8 to 7
+       settled peaks of 3.19 and 2.75 V; SW reached 4.14 V at a step from 8
+       to 7
      - design notes, section 2.12; the branch of attempt 1 in section 3
    * - 2
-     - Clamp reference 0.96 vcas in place of 0.89 vcas, which lifts the
-       inner node
+     - Clamp reference 0.96 vcas in place of 0.89 vcas, which lifts the inner
+       node
      - fast_cold: 3.24 V at code 5 in steady state, against 3.35 V
      - ``make core CORNER=fast_cold AT=code=5,6``
    * - 3
      - Bank driver that switches units on about 2 ns and off about 6 ns after
-       the code bit
-     - tt 2.93 V and fast_hot 3.14 V: met. slow_cold 3.40 V and fast_cold
-       4.24 V during the search: unmet. At fast_cold the peak falls where the
-       search goes from 8 to 7 and back to 8
-     - ``make branch CORNER=<corner>``, committed design
+       the code bit (committed)
+     - tt 3.03 V and fast_hot 3.23 V: met. slow_cold 3.62 V, where the search
+       steps back from 7 to 8 and the eight units of bit 3 switch on at once,
+       and fast_cold 3.50 V, at the first turn-offs after rf_in restarts from
+       a 3 ns stop: unmet
+     - ``make branch CORNER=<corner>``
 
-The row stays unmet at slow_cold and fast_cold. The transient at fast_cold
-comes from the step back from the speculative code, where bit 3 switches on
-while three bits switch off; slower turn-off of many units at once, or a search
-that does not step below its result, are the next steps.
+The row stays unmet at slow_cold and fast_cold. A unit that switches on pulls
+its top node from about vcas to ground, and that charge passes through the
+tank, so eight units at once disturb SW most; a top-node bias nearer the mean
+of SW, or a search that does not step back up, are the next steps. The peak after a restart of
+rf_in is the tank's start from rest at the calibrated code (3.49 V at code 6
+at fast_cold over the first cycles in ``make core CORNER=fast_cold
+AT=code=6``), which a soft start of the driver would lower.

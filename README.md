@@ -38,18 +38,17 @@ and is driven through 0.5 ohm in the benches.
 
 This is the second cut of the whole branch on schematic transistors, with the
 calibration logic running in Icarus through ngspice's d_cosim. The search finds
-a crossing inside the bank at every corner, and at tt every binding row of the
-branch is met. Nothing is drawn yet. The rows below are unmet and stand in
-`signoff/pending` with their attempts:
+a crossing inside the bank at every corner, and at tt and fast_hot every
+binding row of the branch is met. Nothing is drawn yet. The rows below are
+unmet and stand in `signoff/pending` with their attempts:
 
-- Von at slow_hot (+203 mV) and slow_cold (+334 mV). The samplers open 49 to
-  51 ps after the gate's crossing there, against 31 ps at tt, while SW still
+- Von at slow_hot (+170 mV) and slow_cold (+294 mV). The samplers open 48 to
+  50 ps after the gate's crossing there, against 32 ps at tt, while SW still
   falls at 8 to 10 V/ns, so the sensor reads Von low and the search stops two
-  codes early (records of attempts, section 3). Output power at slow_hot
-  (10.68 dBm) follows from the early code.
-- Peak Vds on the hv cascode at slow_cold (3.40 V) and fast_cold (4.24 V),
-  both at the search's step from code 8 to 7 and back, when bit 3 switches on
-  while three bits switch off (records of attempts, section 4).
+  codes early (records of attempts, section 3).
+- Peak Vds on the hv cascode at slow_cold (3.62 V), where the search steps back
+  from code 7 to 8, and at fast_cold (3.50 V), after rf_in restarts from a
+  3 ns stop (records of attempts, section 4).
 - Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
   +60.8 mV, set by the latch devices' mismatch (records of attempts, section
   2.4).
@@ -69,16 +68,16 @@ fast ones, vpa 0.95 and 1.05 V, -40 and 85 C).
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output power (dBm) | at least 11 | 12.41 | 10.68 | 11.30 | 12.88 | 13.21 |
-| Drain efficiency (%) | at least 35 | 43.6 | 37.1 | 43.8 | 42.9 | 48.2 |
-| Von (mV) | magnitude at most 120 | +50 | +203 | +334 | -10 | +84 |
-| Calibration time (ns) | at most 300 | 173.6 | 175.2 | 163.7 | 172.8 | 156.3 |
-| Peak Vds, hv devices (V) | at most 3.3 | 2.93 | 2.57 | 3.40 | 3.14 | 4.24 |
-| Peak Vds, lv switch (V) | at most 1.3 | 0.72 | 0.71 | 0.69 | 0.75 | 0.74 |
-| Calibrated code | 4 to 11 at tt | 6 | 6 | 8 | 6 | 8 |
-| Code margin | at least 1 | 6 | 6 | 7 | 6 | 7 |
-| Total supply power (mW) | at most 70 at tt | 67.3 | 51.2 | 51.0 | 79.7 | 78.2 |
-| PAE (%, stretch) | 40 at tt | 25.8 | 22.8 | 26.4 | 24.3 | 26.7 |
+| Output power (dBm) | at least 11 | 12.43 | 11.02 | 11.49 | 12.89 | 13.37 |
+| Drain efficiency (%) | at least 35 | 44.1 | 38.8 | 45.2 | 43.2 | 47.6 |
+| Von (mV) | magnitude at most 120 | +22 | +170 | +294 | +14 | -40 |
+| Calibration time (ns) | at most 300 | 173.6 | 175.2 | 163.0 | 172.8 | 172.0 |
+| Peak Vds, hv devices (V) | at most 3.3 | 3.03 | 2.67 | 3.62 | 3.23 | 3.50 |
+| Peak Vds, lv switch (V) | at most 1.3 | 0.74 | 0.72 | 0.71 | 0.76 | 0.77 |
+| Calibrated code | 4 to 11 at tt | 6 | 6 | 8 | 6 | 6 |
+| Code margin | at least 1 | 6 | 6 | 7 | 6 | 6 |
+| Total supply power (mW) | at most 70 at tt | 66.6 | 53.2 | 52.0 | 79.8 | 79.5 |
+| PAE (%, stretch) | 40 at tt | 26.2 | 23.8 | 27.1 | 24.4 | 27.3 |
 
 Other figures, each from the named run on the schematic:
 
@@ -87,7 +86,7 @@ Other figures, each from the named run on the schematic:
 | q at code 0 | at least 1.30 | 1.511 | `make qsweep CORNER=tt` |
 | q at code 15 | at most 1.05 | 1.031 | `make qsweep CORNER=tt` |
 | Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.8 mV | `make offset CORNER=tt` |
-| Drain efficiency at 35% duty (stretch) | 30% | 45.8% at tt, code 15 | `make duty35 CORNER=tt` |
+| Drain efficiency at 35% duty (stretch) | 30% | see the sign-off run below | `make duty35` |
 | Core output power, bench drives, code 6 | at least 11 dBm (next stage's row) | 12.40 dBm at tt | `make core CORNER=tt` |
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
