@@ -74,12 +74,15 @@ CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 CROSSING_BENCHES := driver_duty core qsweep code_step offset strobe_phase
 
+# Every run goes ahead, and the target fails at the end if any run failed.
 crossings: all
-	@for corner in $(CROSSING_CORNERS); do \
+	@failed=""; \
+	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner -j $(JOBS) || failed="$$failed $$bench/$$corner"; \
 	    done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
 
 # ---------------------------------------------------------------- recorded attempts
 # A recorded attempt is a patch in doc/attempts, applied to a copy of the

@@ -222,9 +222,11 @@ circuit changed under them. The table lists them.
      - Driven cascode gate with a clamped low level (design notes, section
        2.7)
      - ``make core AT=code=0,...,15`` at every corner, bench drives: one
-       crossing of +75 mV at codes 4 to 6. ``make code-sweep DUTIES=50`` with
-       the driver: one crossing at tt (between codes 5 and 6), slow_hot (4 and
-       5) and fast_cold (7 and 8). Closed
+       crossing of +75 mV, between codes 4 and 6 and codes 5 and 7. ``make
+       code-sweep CORNER=tt DUTIES=50`` with the driver: one crossing, between
+       codes 5 (-28 mV) and 6 (+42 mV). The driver sweeps at slow_hot and
+       fast_cold ran with the 16 um pull-up of attempt 3 (records of attempts,
+       section 3), one crossing each. Closed
    * - F2
      - The double-tail comparator's offset misses the row
      - blocker

@@ -334,3 +334,41 @@ of SW, or a search that does not step back up, are the next steps. The peak afte
 rf_in is the tank's start from rest at the calibrated code (3.49 V at code 6
 at fast_cold over the first cycles in ``make core CORNER=fast_cold
 AT=code=6``), which a soft start of the driver would lower.
+
+5 Crossing runs
+===============
+
+The shortest bench of each block was run once at the crossings of the
+specification's ranges, outside CI, with ``make crossings`` (corners in
+benches/crossings.toml). The table gives what each block did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Driver (driver_duty)
+     - Core and bank (core, qsweep, code_step)
+     - Sensor and comparator (offset, strobe_phase)
+   * - ss, -40 C, vdd 1.32 V, vpa 1.05 V
+     - works
+     - 12.99 dBm, 47.4% at code 6; q 1.493 at code 0; a one-code step
+       settles in 8.2 ns
+     - -3.7 mV without mismatch; no wrong decision
+   * - ff, 85 C, vdd 1.08 V, vpa 0.95 V
+     - fails: no gate pulse at vb = 0, so the duty sweep stops
+     - 11.72 dBm, 41.0% at code 6; q 1.530 at code 0; settles in 6.8 ns
+     - -3.7 mV; no wrong decision
+   * - ss devices, fast passives, 27 C
+     - works
+     - 12.42 dBm, 42.9% at code 6; q 1.526 at code 0; settles in 8.2 ns
+     - -3.9 mV; no wrong decision
+   * - ff devices, slow passives, 27 C
+     - works
+     - 12.34 dBm, 44.6% at code 6, where Von is +521 mV, so the crossing
+       moves to lower codes; q 1.497 at code 0; settles in 6.8 ns
+     - -3.9 mV; no wrong decision
+
+At ff, 85 C and 1.08 V the driver's ramp at vb = 0 is too short to pass the
+taper, so no pulse reaches the gate. The trim for 50% sits far from there (vb
+1.04 V at fast_hot, driver_duty), but a vb pin left at 0 V would stop the PA. The case is listed
+in signoff/pending as crossing-driver-fast-hot-low.
