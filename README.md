@@ -86,12 +86,18 @@ Other figures, each from the named run on the schematic:
 | q at code 0 | at least 1.30 | 1.511 | `make qsweep CORNER=tt` |
 | q at code 15 | at most 1.05 | 1.031 | `make qsweep CORNER=tt` |
 | Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.8 mV | `make offset CORNER=tt` |
-| Drain efficiency at 35% duty (stretch) | 30% | see the sign-off run below | `make duty35` |
+| Drain efficiency at 35% duty (stretch) | 30% | 47.1% at tt, 37.3 to 50.9% over the corners | `make duty35 CORNER=<corner>` |
 | Core output power, bench drives, code 6 | at least 11 dBm (next stage's row) | 12.40 dBm at tt | `make core CORNER=tt` |
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
 driver draws 27 mW of it at tt, about half for the cascode gate's coupling
 charge.
+
+The same figures come out of the sign-off run of CI (`make check`), whose
+verdict is SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
+last CI run on a clean clone took 24.1 minutes and 123 CPU minutes on this
+8-core machine, while other runs shared it; the plan's aim is 30 minutes and 80
+CPU minutes, so the CPU total is over it.
 
 ## Commands
 
@@ -123,7 +129,7 @@ The table gives the CPU time of one run of each bench, on one core.
 
 | Bench | CPU time | Run |
 | --- | --- | --- |
-| branch (vb trim and whole branch) | 5.7 to 9.1 min over the corners, 7.4 min at tt | `make branch`, each corner |
+| branch (vb trim and whole branch) | 5.7 to 9.1 min over the corners, 7.4 min at tt | `make branch`, each corner, with other runs sharing the machine |
 | offset, 20 samples | 10.0 min | `make offset CORNER=tt` |
 | core | about 4 s | `make core` |
 | qsweep | about 5 s | `make qsweep` |
