@@ -181,8 +181,9 @@ on-time needed about 2 mm of it, whose gate charge would double the stage's
 power again. cas_drive is now an lv stage in pa_driver that swings from 0 to
 vdd. At tt this costs 1.1 points of drain efficiency and 0.12 dB of output
 power against a 1.5 V swing (core.sp, code 2 to 8, bench drives), and the
-smaller swing lowers the Von step per code. The bench's vcas source resistance
-is 0.5 ohm, since the pin still carries the bank drivers and the clamp.
+smaller swing lowers the Von step per code. The vcas pin then carries only the
+clamp and the bank drivers: the branch bench keeps its 50 ohm source, with
+about 10 mV of ripple, and the core decks use 0.5 ohm.
 
 2.10 Cascode over 3.3 V one code below the result
 -------------------------------------------------

@@ -31,8 +31,8 @@ conducts again and the tank must remove the inner node's and the channel's
 charge (design notes, section 2.7). The swing was added so that the inner node
 stays low while the switch is off. It comes from an lv stage on vdd, because a
 vcas-powered hv stage was too weak and drew about 21 mW (design notes, section
-2.9), so the vcas pin carries only the clamp's and the bank drivers' current
-and is driven through 0.5 ohm in the benches.
+2.9), so the vcas pin carries only the clamp's and the bank drivers' current.
+The branch bench drives it through 50 ohm, with about 10 mV of ripple.
 
 ## Status
 
