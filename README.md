@@ -95,9 +95,9 @@ charge.
 
 The same figures come out of the sign-off run of CI (`make check`), whose
 verdict is SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
-last CI run on a clean clone took 24.1 minutes and 123 CPU minutes on this
-8-core machine, while other runs shared it; the plan's aim is 30 minutes and 80
-CPU minutes, so the CPU total is over it.
+last CI run on a clean clone took 17.2 minutes and 97.5 CPU minutes on this
+8-core machine; the plan's aim is 30 minutes and 80 CPU minutes, so the CPU
+total is over it.
 
 ## Commands
 
