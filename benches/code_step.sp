@@ -8,24 +8,9 @@ code_step: settling of Von and the bank nodes after a code change
 * ---------------------------------------------------------------- stimulus
 * Codes 8, 7, 6 and 5 in turn, 15 ns each, as the downward search steps near
 * the crossings: every bit at once, then bit 0, then bits 1 and 0.
-.param period = {1/fcarrier}
-.param tedge  = 50p
-.param tlag   = 30p
 .param tstep  = 15n
 
-* ---------------------------------------------------------------- sources
-Vdd    vdd_src  0 {vdd}
-Rdd    vdd_src  vdd 0.1
-Vcas   vcas_src 0 {vcas}
-Rcas   vcas_src vcas 0.5
-Vpa    vpa_src  0 {vpa}
-Rpa    vpa_src  vpa 0.05
-
-Vgate  gate_src 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2 - tedge} {period})
-Rgate  gate_src gate 1
-Vcasd  casd_src 0 pulse(0 {vdd} {period/2 + tlag} {tedge} {tedge} {period/2 - tedge - tlag} {period})
-Rcasd  casd_src cas_drive 5
-
+* ---------------------------------------------------------------- code
 Vc3    c3_src 0 pwl(0 {vdd} {tstep} {vdd} {tstep + tedge} 0)
 Vc2    c2_src 0 pwl(0 0 {tstep} 0 {tstep + tedge} {vdd})
 Vc1    c1_src 0 pwl(0 0 {tstep} 0 {tstep + tedge} {vdd} {3*tstep} {vdd} {3*tstep + tedge} 0)
@@ -36,13 +21,7 @@ Rc2    c2_src code2 200
 Rc1    c1_src code1 200
 Rc0    c0_src code0 200
 
-* ---------------------------------------------------------------- core and loads
-xcore  gate cas_drive sw vcas code3 code2 code1 code0 vdd 0 pa_core
-xpad   sw 0 cparasitic C=100f
-xwire  sw 0 cparasitic C=30f
-xsense sw 0 cparasitic C=120f
-xboard vpa sw out board
-Rload  out 0 {rload}
+.include core_drive.inc
 
 * ---------------------------------------------------------------- run
 * Von at every turn-on; a step has settled at the first turn-on after which

@@ -7,30 +7,12 @@ core: pa_core on the board model with bench drives, typical calibrated code
 
 * ---------------------------------------------------------------- stimulus
 .param code   = 6
-.param period = {1/fcarrier}
-.param tedge  = 50p
-.param tlag   = 30p
 .param bit3   = {floor(code/8)}
 .param bit2   = {floor(code/4) - 2*floor(code/8)}
 .param bit1   = {floor(code/2) - 2*floor(code/4)}
 .param bit0   = {code - 2*floor(code/2)}
 
-* ---------------------------------------------------------------- sources
-Vdd    vdd_src  0 {vdd}
-Rdd    vdd_src  vdd 0.1
-Vcas   vcas_src 0 {vcas}
-Rcas   vcas_src vcas 0.5
-Vpa    vpa_src  0 {vpa}
-Rpa    vpa_src  vpa 0.05
-
-* Bench drives in place of pa_driver, 50% duty at the vdd/2 crossings. The
-* cascode gate drive swings to vdd, rises tlag after the switch gate and falls
-* with it.
-Vgate  gate_src 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2 - tedge} {period})
-Rgate  gate_src gate 1
-Vcasd  casd_src 0 pulse(0 {vdd} {period/2 + tlag} {tedge} {tedge} {period/2 - tedge - tlag} {period})
-Rcasd  casd_src cas_drive 5
-
+* ---------------------------------------------------------------- code
 Vc3    c3_src 0 {bit3*vdd}
 Vc2    c2_src 0 {bit2*vdd}
 Vc1    c1_src 0 {bit1*vdd}
@@ -40,14 +22,7 @@ Rc2    c2_src code2 200
 Rc1    c1_src code1 200
 Rc0    c0_src code0 200
 
-* ---------------------------------------------------------------- core and loads
-* Pad, wire and sensor divider as the branch loads sw.
-xcore  gate cas_drive sw vcas code3 code2 code1 code0 vdd 0 pa_core
-xpad   sw 0 cparasitic C=100f
-xwire  sw 0 cparasitic C=30f
-xsense sw 0 cparasitic C=120f
-xboard vpa sw out board
-Rload  out 0 {rload}
+.include core_drive.inc
 
 * ---------------------------------------------------------------- run
 * 20 cycles; power over the last four.
