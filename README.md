@@ -95,7 +95,7 @@ charge.
 
 The same figures come out of the sign-off run of CI (`make check`), whose
 verdict is SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
-last CI run on a clean clone took 17.2 minutes and 97.5 CPU minutes on this
+last CI run on a clean clone took 17.3 minutes and 96.7 CPU minutes on this
 8-core machine; the plan's aim is 30 minutes and 80 CPU minutes, so the CPU
 total is over it.
 
