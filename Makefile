@@ -13,14 +13,22 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 IMAGE    := build/rtl/cal_sar.vvp
 
+DRAWN    := pa_stack q_bank
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
+
 BENCHES := branch duty35 offset qsweep core branch-rf-late branch-rf-mid \
-           code-sweep code-step driver-duty strobe-phase
+           branch-offset-high branch-offset-low code-sweep code-step driver-duty \
+           strobe-phase
 
-.PHONY: all netlists rtl test check signoff clean crossings attempt $(BENCHES)
+.PHONY: all netlists layouts layout-png rtl test check signoff clean crossings attempt $(BENCHES)
 
-all: netlists rtl
+all: netlists layouts rtl
 
 netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
 rtl: $(IMAGE)
 
 # ---------------------------------------------------------------- build
@@ -31,6 +39,25 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+# Each script draws its cell in a folder of its own, beside the devices it
+# generates. Magic's GDS lacks the resistors' EXTBlock and nSD, which
+# resistor_marks.py adds.
+build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$* $(@D)
+	cd build/layout/$* && $(MAGIC) $(abspath $<) < /dev/null > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
+	@test -s build/layout/$*/$*.mag || { echo "$< saved no $*.mag"; tail -20 build/layout/$*/draw.log; exit 1; }
+	cd build/layout/$* && printf 'load %s\ngds write %s\nquit -noprompt\n' $* $*.magic.gds > write.tcl && \
+	    $(MAGIC) write.tcl < /dev/null > write.log 2>&1 || { tail -20 write.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_marks.py build/layout/$*/$*.magic.gds $@
+
+# Pictures of the drawn cells for the datasheet, committed with this rule
+LAYERS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-png: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $(LAYERS) $@
 
 $(IMAGE): rtl/cal_sar.sv
 	@mkdir -p $(@D)
@@ -52,15 +79,18 @@ signoff: all
 check: all test signoff
 
 # ---------------------------------------------------------------- benches at one corner
-# The code sweep takes its settings from the environment, and a deck's
-# parameters go through AT, for example
+# The code sweep takes its settings from the environment, a deck's parameters
+# go through AT, and SCHEMATIC=1 simulates the schematics of the drawn leaves,
+# for example
 #   make code-sweep CORNER=fast_cold LFEED=2.4n XEXCESS=30 DUTIES="49.5 50 50.5" CODES="4 5 6"
 #   make core CORNER=slow_hot AT=code=0,1,2,3
+#   make code-sweep CORNER=tt DUTIES=50 SCHEMATIC=1
 JOBS ?= 4
 
 $(BENCHES): all
 	SWEEP_LFEED='$(LFEED)' SWEEP_XEXCESS='$(XEXCESS)' SWEEP_DUTIES='$(DUTIES)' SWEEP_CODES='$(CODES)' \
-	    signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j $(JOBS) $(if $(AT),--at $(AT))
+	    signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j $(JOBS) $(if $(AT),--at $(AT)) \
+	    $(if $(SCHEMATIC),--schematic)
 
 build:
 	mkdir -p build

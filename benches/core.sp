@@ -4,6 +4,7 @@ core: pa_core on the board model with bench drives, typical calibrated code
 * ------------------------------------------------------------------------------
 .include ../netlist/pa_core.spice
 .include ../netlist/board.spice
+.include ../build/netlist/bank_driver.spice
 
 * ---------------------------------------------------------------- stimulus
 .param code   = 6

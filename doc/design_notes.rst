@@ -366,7 +366,11 @@ on the cascode at tt. The bench now takes rst_n low at 0.2 ns, starts rf_in at
 -------------------------------
 The duty rises with vb up to rf_in's own high time and then stays flat near
 52%, so the regula falsi trim took more than ten runs to reach 50.0 +- 0.1%.
-It now allows sixteen runs (twelve to fourteen are used).
+It now allows sixteen runs (twelve to fourteen are used). On the extracted
+core the ceiling fell to 51.6% at tt and 50.5% at fast_hot (driver_duty), and
+the trim at tt ended after sixteen runs at 49.86%. A bisection step is now
+taken whenever two steps have not halved the bracket (test trim-knee), and the
+trim allows twenty runs. On the extracted core it used 10 to 16 (branch).
 
 5 Calibration search
 ====================
@@ -392,3 +396,90 @@ and it reaches the row at +120 mV. A target of +75 mV at SW (vref 18.75 mV)
 keeps the Von at the code where a correct search stops between +35 and +73 mV
 at every corner with bench drives, with room for about 45 mV of sensor error
 either way.
+
+6 Layout
+========
+
+Figures in this section are from the extracted leaves (``signoff extract
+signoff/flume_tank_core.toml pa_stack q_bank`` and qsweep at tt).
+
+6.1 Resistors not recognised in Magic's GDS
+-------------------------------------------
+Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the
+kit's deck and Magic's own GDS reader see neither resistor. layout/resistor_marks.py
+draws both layers back over each generated resistor cell, as the kit's
+technology file defines them (body and contact heads grown by 0.18 um).
+
+6.2 Via cuts without endcaps
+----------------------------
+Magic fills a painted via area with cuts almost to its edge, so the metal above
+and below had no endcap (M2 to M5 .c1, V2 to V4 .c1, TV1.d, 172 errors in the
+first pa_stack). The metal is now painted over the whole rectangle and the via
+area inset by 0.1 um (0.45 um for TopVia1).
+
+6.3 Spacing to wide metal
+-------------------------
+A Metal1 pad joined to a tap ring made the ring wide, and the 0.22 um rule for
+wide Metal1 then failed 0.185 um from the gate bus (M1.e). A 0.3 um slot between
+the vss Metal5 bar and the decoupling plates failed M5.f the same way. The pad
+now meets the ring only at its corners, and the bar runs up to the plates.
+
+6.4 Untied substrate
+--------------------
+The hv generator draws no tap ring by default, so the bank switches' bulk came
+out on an untied substrate net in LVS. Every device array now has its guard
+ring on vss.
+
+6.5 Gate shorted to a vss strip
+-------------------------------
+A generated device placed by its bounding box lands 0.46 um off the generator's
+fixed box, so every strip of the first bank switch row was shifted and a gate
+drop landed on a vss strip. Devices are placed against the fixed box.
+
+6.6 Gate bars too close to the strips
+-------------------------------------
+With connected gates and gate vias the generator draws a Metal2 bar 0.15 um
+from the strip ends (M2.b, 420 errors in q_bank). The bank switches use no gate
+vias from the generator and have their own Via1 and Metal2 drop at one gate.
+
+6.7 Switch-node capacitance over the plan's 0.1 pF
+---------------------------------------------------
+The first cut of both leaves added 377 fF at SW (csw_pf_code0 2.687 pF against
+2.310 pF on the schematic without wire loads). Zeroing one extracted coupling
+at a time showed that only SW's own couplings count, to inner (204 fF) and to
+the cascode gate (71 fF), because the switch junctions hold inner near AC
+ground. About 145 fF of the sw-to-inner coupling lies in the cascode's own
+Metal1 finger strips. The cascode's contacts now cover 70% of each finger
+(about 5% more on-resistance by hand, which the capacitance-only extraction
+does not show), inner runs on Metal2 to Metal4 and sw on Metal5 and TopMetal1
+only, and the bank's mid strips lost their Metal2. The two leaves now add
+229 fF (csw_pf_code0 2.539 pF). The rest is in the device strips and the bank
+plates, so the plan's 0.1 pF is missed. q at code 0 stays 1.456, so the bank
+absorbs the difference about one code lower.
+
+6.8 Operating point lost on the extracted stack
+-----------------------------------------------
+At slow_cold the core bench's operating point on the extracted pa_stack
+converged to vref at 1.7e13 V and vcas at 2.07 V, and the transient then
+stopped at its first step. The schematic found the right point (vref 1.45 V).
+Both configurations now run with rshunt 1e12, which puts 1 Tohm from every
+node to ground and finds the right point.
+
+6.9 Wire resistance of the drawn leaves
+---------------------------------------
+With wire resistance extracted (``parasitics = "rc"``), the core bench at tt
+fell from 12.26 dBm and 45.9% to 11.67 dBm and 36.8%, and the bank's Q at
+code 15 from 31.8 to 4.6 (qsweep). In the bank, each unit's top plate reached
+its switch through single via cuts, a 0.3 um Metal3 riser and one 108 um
+drain strip fed from one end, 54 to 61 ohm a unit, and SW left the array on a
+2 um Metal5 strip (1.3 ohm). The top path now rises on via arrays and a 2 um
+Metal4 and Metal5 riser, and SW leaves on TopMetal2 beside the Metal5. In the
+stack, Magic treats a via area as one node, so parallel metals shared no
+current until the via areas were cut into 4 um blocks; the vss rail and strap
+gained TopMetal2, the casg array two TopMetal2 stripes and cas_drive three
+Metal4 stripes. The sw, vss and inner paths fell from 186, 151 and 174 mohm
+to 98, 106 and 121 mohm. The core bench with wire resistance now gives
+12.08 dBm and 44.6% with the bank extracted with capacitance only, and about
+12.0 dBm and 41% with both. Feeding the bank's drain strips along their length
+raised its off-state capacitance by 222 fF for a Q of 12, so the strips stay
+fed from one end.

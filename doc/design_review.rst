@@ -16,7 +16,8 @@ followed, and the second version of the plan, written after the first cut, was
 reviewed in two more rounds. Each finding below gives the failing case, its
 severity, the fix and the run that covers it, with the result of that run.
 Figures are from the schematic. Sections 2 to 4 give the runs of the first cut,
-whose circuits have since changed; section 5 gives the runs of the second cut.
+whose circuits have since changed; section 5 gives the runs of the second cut,
+and section 6 those of the drawn core.
 
 2 First review
 ==============
@@ -328,3 +329,75 @@ circuit changed under them. The table lists them.
      - duty35 in the sign-off run (README); the 35% sweep with bench drives
        peaks in efficiency at code 15 (47.6% at tt, a scratch copy of core.sp
        at 35% duty). The 35% sweep with the driver is not run
+
+6 Runs of the drawn core
+========================
+
+pa_stack and q_bank are drawn (layout/), pass the kit's DRC deck and match
+their schematics, and the findings that asked for extracted runs are run
+again on them. Unless a run says otherwise, the drawn leaves are extracted with
+capacitance only, as the sign-off run of the branch does. The table lists the
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Code 0 could not reach q = 1.30
+     - blocker
+     - As section 5, with the layout's capacitance measured
+     - qsweep at tt, both leaves extracted: q 1.438 at code 0 and 1.018 at
+       code 15. The leaves add 229 to 280 fF at SW against the plan's
+       0.1 pF (design notes, section 6.7; sw-layout-capacitance in
+       signoff/pending)
+   * - R2
+     - Output power at slow_hot after layout
+     - blocker
+     - Cascode of about 1 ohm, feed coil re-centred
+     - branch at slow_hot, extracted: 11.17 dBm and 40.2% (records of
+       attempts, section 6.3). With wire resistance the core bench gives
+       10.90 dBm at slow_hot at code 6 (the core configuration), so the
+       drawn core's row is missed by 0.1 dB there (section 6.4 of the records)
+   * - R3
+     - Crossing lost to layout
+     - blocker
+     - Typical code near mid-range so that the bank absorbs the layout
+     - ``make code-sweep DUTIES=50`` at every corner, schematic and
+       extracted: one crossing each on the extracted core, one code lower
+       than on the schematic at every corner, with four to six codes below
+       and nine to eleven above (records of attempts, section 6.1). 49.5 and
+       50.5% duty are not run (code-sweep-corners in signoff/pending)
+   * - V1
+     - Cascode over 3.3 V at the codes that the search visits
+     - blocker
+     - As section 5
+     - Fixed-code runs at fast_cold, extracted: steady state 2.50 to 3.16 V
+       over codes 15 to 5, from rest 3.34 and 3.41 V at codes 6 and 5; the
+       branch peaks at 3.44 V after the rf_in restart (records of attempts,
+       section 6.2). Open
+   * - S3
+     - Random offset not in the Von budget
+     - major
+     - Target with room for sensor error
+     - The offset bench's worst samples (+60.36 and -12.47 mV) applied as
+       vref steps in the branch at slow_hot and fast_cold: output power and
+       efficiency hold; at slow_hot the positive offset keeps one code more
+       and Von reaches +276 mV (records of attempts, section 6.3). Open with
+       zvs_error
+   * - L1
+     - Wire resistance of the drawn leaves, not seen by a capacitance-only
+       extraction
+     - major
+     - Wider and doubled straps on the thick metals, via arrays cut into
+       blocks, bank top path on via arrays and a TopMetal2 sw exit (design
+       notes, section 6.9)
+     - core bench at tt with wire resistance: 11.67 dBm and 36.8% before,
+       against 12.26 dBm and 45.9% with capacitance only; the core
+       configuration now extracts both leaves with wire resistance. Open at
+       slow_hot (records of attempts, section 6.4)

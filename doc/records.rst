@@ -372,3 +372,165 @@ At ff, 85 C and 1.08 V the driver's ramp at vb = 0 is too short to pass the
 taper, so no pulse reaches the gate. The trim for 50% sits far from there (vb
 1.04 V at fast_hot, driver_duty), but a vb pin left at 0 V would stop the PA. The case is listed
 in signoff/pending as crossing-driver-fast-hot-low.
+
+6 Runs on the drawn core
+========================
+
+These runs simulate pa_stack and q_bank from their extracted netlists
+(capacitance only, as in the sign-off run) and every other block from its
+schematic. The schematic runs of this section were made at the same time, on
+schematics that carry no estimated wire loads in the two drawn leaves.
+
+6.1 Code sweep at every corner
+------------------------------
+
+The table gives the code that the search keeps (the first code from 15 down
+whose Von is at or below the +75 mV target) in the driver code sweep at 50.0%
+duty, ``make code-sweep CORNER=<corner> DUTIES=50`` for the extracted core and
+the same with ``SCHEMATIC=1``, with Von at that code and the next one up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic: code, Von (mV)
+     - Extracted: code, Von (mV)
+     - Extracted: Von at codes 0 and 15 (mV)
+   * - tt
+     - 6: +21, +127
+     - 5: +54, +184
+     - -82, +1224
+   * - slow_hot
+     - 5: +49, +148
+     - 4: +48, +158
+     - -54, +1177
+   * - slow_cold
+     - 6: -14, +115
+     - 5: +7, +146
+     - -112, +1139
+   * - fast_hot
+     - 6: +39, +90
+     - 5: +42, +134
+     - -35, +1182
+   * - fast_cold
+     - 7: +11, +92
+     - 6: +45, +166
+     - -78, +1181
+
+The crossing moves down by one code at every corner, because the drawn leaves
+add 229 fF at SW (design notes, section 6.7). Each extracted sweep has one
+crossing, with four to six codes below the result and nine to eleven above it,
+and Von at code 0 lies 129 to 187 mV under the target. The schematic sweep at
+slow_hot crosses twice, since Von rises again to +106 mV at code 0.
+
+6.2 Peak Vds at fast_cold at the codes of the search
+----------------------------------------------------
+
+The search at fast_cold visits codes 15 down to 5 (its result is code 6 and it
+tries the code below). The table gives the hv peak of each fixed-code run of
+the same sweep, from rest over the whole run and in steady state after 16 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 15
+     - 14
+     - 13
+     - 12
+     - 11
+     - 10
+     - 9
+     - 8
+     - 7
+     - 6
+     - 5
+   * - Whole run (V)
+     - 2.90
+     - 2.94
+     - 2.98
+     - 3.02
+     - 3.06
+     - 3.11
+     - 3.16
+     - 3.21
+     - 3.27
+     - 3.34
+     - 3.41
+   * - Steady (V)
+     - 2.50
+     - 2.54
+     - 2.58
+     - 2.63
+     - 2.69
+     - 2.75
+     - 2.82
+     - 2.89
+     - 2.97
+     - 3.07
+     - 3.16
+
+The steady state stays inside 3.3 V at every code of the search. The start
+from rest passes 3.3 V at codes 6 and 5, and the branch reaches 3.44 V at the
+first turn-offs after rf_in restarts from its 3 ns stop, at code 6
+(``make branch CORNER=fast_cold``). The row stays unmet there, as in section 4.
+
+6.3 Branch with the worst comparator offsets
+--------------------------------------------
+
+The offset bench's worst samples at tt are +60.36 mV (seed 9) and -12.47 mV
+(seed 17) (``make offset CORNER=tt``). The branch draws its mismatch in its
+own netlist order, so the same seed there gives other devices other draws. Each
+offset is therefore applied as a step of vref of a quarter of it, which moves
+the comparator's trip point at SW by the same amount
+(``make branch-offset-high CORNER=<corner>`` and ``branch-offset-low``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Von (mV)
+     - Output power (dBm)
+     - Drain efficiency (%)
+     - Peak Vds, hv (V)
+   * - slow_hot, no offset
+     - 5
+     - +140
+     - 11.17
+     - 40.2
+     - 2.56
+   * - slow_hot, +60.36 mV
+     - 6
+     - +276
+     - 11.05
+     - 40.9
+     - 2.47
+   * - slow_hot, -12.47 mV
+     - 5
+     - +144
+     - 11.17
+     - 40.2
+     - 2.56
+   * - fast_cold, no offset
+     - 6
+     - -15
+     - 13.32
+     - 49.0
+     - 3.44
+   * - fast_cold, +60.36 mV
+     - 6
+     - -11
+     - 13.31
+     - 49.1
+     - 3.44
+   * - fast_cold, -12.47 mV
+     - 6
+     - -11
+     - 13.31
+     - 49.1
+     - 3.44
+
+With the positive offset the search at slow_hot stops one code higher and Von
+doubles. Output power and efficiency stay inside their rows in every run. At
+fast_cold neither offset moves the result.

@@ -13,13 +13,14 @@ foreach part {waves spice_run branch_figures branch_deck} {
 set options {
     {duty.arg 50     "duty setting in percent (50 or 35)"}
     {rf.arg   normal "rf_in start: normal (20 ns before reset release), mid (between the first two decisions) or late (150 ns after release)"}
+    {offset.arg 0    "comparator offset in mV at SW, applied as a step of vref"}
 }
 if {[catch {array set option [cmdline::getoptions argv $options "branch.tcl \[options\]"]} message]} {
     puts stderr $message
     exit 2
 }
-if {$option(duty) ni {50 35} || $option(rf) ni {normal mid late}} {
-    puts stderr "branch: duty is 50 or 35 and rf is normal, mid or late"
+if {$option(duty) ni {50 35} || $option(rf) ni {normal mid late} || ![string is double -strict $option(offset)]} {
+    puts stderr "branch: duty is 50 or 35, rf is normal, mid or late, and offset is a number"
     exit 2
 }
 
@@ -48,7 +49,7 @@ proc trim_duty {vb} {
     return [branch_deck::gate_duty $root $corner $vb]
 }
 
-set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 16]
+set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 20]
 set vb [dict get $trim vb]
 
 # ---------------------------------------------------------------- whole run
@@ -56,7 +57,8 @@ set prefix xdut.xana
 set save [concat {v(done) v(at_limit) v(code3) v(code2) v(code1) v(code0)} \
     [branch_figures::saved_nodes $prefix]]
 set options [dict create vb $vb polarity [expr {$option(duty) == 35}] stop $stop_time \
-    save $save rf [branch_deck::rf_source $vdd $rf_start $stop_time $rf_stops]]
+    save $save rf [branch_deck::rf_source $vdd $rf_start $stop_time $rf_stops] \
+    offset [expr {$option(offset) / 1000.0}]]
 set table [spice_run::run $folder branch [branch_deck::deck $root $corner whole $options]]
 
 set settings [dict create prefix $prefix vdd $vdd vpa [dict get $corner vpa] \

@@ -67,15 +67,18 @@ proc branch_deck::rf_source {vdd start stop_time stops} {
 
 # A deck of the whole branch (code from the search) or of pa_analog with a
 # fixed code. options: vb polarity rf (the rf_source line) stop save, code for
-# a fixed run, and board, a dict of board model values that replace the
-# defaults (lfeed, xexcess).
+# a fixed run, board, a dict of board model values that replace the defaults
+# (lfeed, xexcess), and offset, a comparator offset in volts at SW that moves
+# vref by a quarter of it.
 proc branch_deck::deck {root corner kind options} {
     variable clk_period
     variable reset_release
     variable edge
     variable vref_level
+    set offset 0.0
     dict with options {}
     set save [lsort -unique $save]
+    set vref [expr {$vref_level + $offset / 4.0}]
     set lines [list "* flume-tank $kind run at [dict get $corner corner]"]
     lappend lines ".include [dict get $corner header]" ".include [dict get $corner netlist]"
     lappend lines ".include $root/netlist/pa_core.spice" ".include $root/netlist/pa_branch.spice" \
@@ -92,7 +95,7 @@ proc branch_deck::deck {root corner kind options} {
         "vpa  vpa_source 0 {vpa}"   "rvpa vpa_source vpa 0.05" \
         "vcas vcas_source 0 {vcas}" "rvcas vcas_source vcas 50" \
         "vvb  vb_source 0 $vb"      "rvb vb_source vb 1k" \
-        "vref vref_source 0 $vref_level" "rvref vref_source vref 1k" \
+        "vref vref_source 0 $vref" "rvref vref_source vref 1k" \
         "vpol pol_source 0 [expr {$polarity ? "{vdd}" : 0}]" "rpol pol_source pol 50" \
         $rf "rrf rf_source rf_in 50" \
         "xboard vpa sw out board" "rload out 0 {rload}"

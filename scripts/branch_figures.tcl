@@ -56,7 +56,9 @@ proc branch_figures::stress_nodes {prefix} {
 # ---------------------------------------------------------------- vb trim
 
 # Bracketed search of vb for a target duty, regula falsi with the Illinois
-# step; the count of simulations is bounded by max_steps.
+# step; the count of simulations is bounded by max_steps. Where the duty
+# flattens at the driver's ceiling the secant crawls along the knee, so a
+# bisection is taken whenever two steps have not halved the bracket.
 proc branch_figures::trim {duty_of target low high tolerance max_steps} {
     set duty_low [uplevel #0 [list $duty_of $low]]
     set duty_high [uplevel #0 [list $duty_of $high]]
@@ -73,11 +75,17 @@ proc branch_figures::trim {duty_of target low high tolerance max_steps} {
         set best_duty $duty_high
     }
     set last_side ""
+    set widths [lrepeat 2 [expr {2.0 * abs($high - $low)}]]
     while {abs($best_duty - $target) > $tolerance} {
         if {$steps >= $max_steps} {
             error "trim: duty $best_duty at vb $best_vb after $steps runs, still outside $target +- $tolerance"
         }
-        set vb [expr {$low - $error_low * ($high - $low) / ($error_high - $error_low)}]
+        if {abs($high - $low) > 0.5 * [lindex $widths end-1]} {
+            set vb [expr {($low + $high) / 2.0}]
+        } else {
+            set vb [expr {$low - $error_low * ($high - $low) / ($error_high - $error_low)}]
+        }
+        lappend widths [expr {abs($high - $low)}]
         set duty [uplevel #0 [list $duty_of $vb]]
         incr steps
         set error [expr {$duty - $target}]

@@ -54,7 +54,7 @@ set save [branch_figures::saved_nodes $prefix]
 
 # ---------------------------------------------------------------- sweep
 foreach duty $option(duties) {
-    set trim [branch_figures::trim trim_duty [expr {$duty / 100.0}] 0.0 $vdd 0.001 16]
+    set trim [branch_figures::trim trim_duty [expr {$duty / 100.0}] 0.0 $vdd 0.001 20]
     set vb [dict get $trim vb]
     set tag [format d%03d [expr {round($duty * 10)}]]
     puts [format "duty_%s_pct = %.4f" $tag [expr {100 * [dict get $trim duty]}]]

@@ -234,6 +234,12 @@ proc rising_duty {vb} {
     expr {0.20 + 0.25 * $vb * $vb}
 }
 
+# The duty flattens at 50.16% just past the target, as the driver's ceiling
+# does at the fast corners.
+proc knee_duty {vb} {
+    expr {min(0.5016, 0.20 + 0.5 * $vb + 0.3 * $vb * $vb)}
+}
+
 test trim-falling {duty falling with vb reaches 50% at vb 0.5} -body {
     set result [branch_figures::trim falling_duty 0.50 0.0 1.2 0.001 10]
     format %.3f [dict get $result vb]
@@ -243,6 +249,11 @@ test trim-rising {duty rising with vb reaches 35% at vb 0.775} -body {
     set result [branch_figures::trim rising_duty 0.35 0.0 1.2 0.0005 10]
     list [format %.2f [dict get $result vb]] [expr {abs([dict get $result duty] - 0.35) <= 0.0005}]
 } -result {0.77 1}
+
+test trim-knee {a target just under the ceiling is reached within 16 runs} -body {
+    set result [branch_figures::trim knee_duty 0.50 0.0 1.2 0.001 16]
+    list [format %.2f [dict get $result vb]] [expr {abs([dict get $result duty] - 0.50) <= 0.001}]
+} -result {0.47 1}
 
 test trim-unreachable {a duty out of the vb range fails} -body {
     branch_figures::trim falling_duty 0.95 0.0 1.2 0.001 10

@@ -54,13 +54,3 @@ C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 800 -280 0 1 {name=l23 lab=vcas}
 C {lab_pin.sym} 800 -220 0 1 {name=l24 lab=vss}
 T {vcas decoupling 11 pF: the clamp and bank drivers only, since the gate drive runs from vdd} 840 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -100 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 -130 0 1 {name=l25 lab=sw}
-C {lab_pin.sym} 0 -70 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 -100 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 80 -130 0 1 {name=l27 lab=inner}
-C {lab_pin.sym} 80 -70 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 -100 0 0 {name=C6 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 160 -130 0 1 {name=l29 lab=casg}
-C {lab_pin.sym} 160 -70 0 1 {name=l30 lab=vss}
-T {wire loads: sw strap over the cascode, inner strap, casg run from the coupling array to 26 gate groups} -40 -40 0 0 0.25 0.25 {}

@@ -150,7 +150,8 @@ transient evaluates about 420 transistors at an average step of 4 ps.
 | scripts/ | Tcl benches and measurements: branch, code_sweep, waves, branch_figures |
 | tests/ | tcltest tests of the measurements; cases/ holds their input tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, records of attempts, and the attempts' patches |
+| layout/ | Magic Tcl scripts of the drawn leaves pa_stack and q_bank, resistor_marks.py (the resistors' marker layers that Magic leaves out of its GDS) and render.py (layout pictures) |
+| doc/ | design review, design notes, records of attempts, the attempts' patches and the layout pictures |
 
 The first version of each schematic was written out by a scratch script from
 a device list; those scripts are not part of the project, and the xschem files
@@ -158,7 +159,9 @@ are the sources that are edited from here on.
 
 ## Tools
 
-ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Tcl 8.6 with tcllib, GNU
-make and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
+ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic 8.3 with the kit's
+device generators, Python with the KLayout module (`PYTHON_EXE`, default
+python3), Tcl 8.6 with tcllib, GNU make and `signoff`, with the IHP SG13G2 kit
+under `PDK_ROOT`. `.ci/run`
 installs the Debian packages it uses (tcl, tcllib, make, patch) and stops with
 an error if a tool of the machine image is missing.
