@@ -534,3 +534,55 @@ the comparator's trip point at SW by the same amount
 With the positive offset the search at slow_hot stops one code higher and Von
 doubles. Output power and efficiency stay inside their rows in every run. At
 fast_cold neither offset moves the result.
+
+6.4 Output power of the drawn core with wire resistance
+-------------------------------------------------------
+
+The analog configuration extracts pa_stack and q_bank with wire resistance and
+holds the core bench (bench drives, code 6, the typical calibrated code of the
+branch) to at least 11 dBm at every corner. The table gives each layout that
+was run, with the core bench at tt and slow_hot (``make attempt
+ATTEMPTS="..." BENCH=core CORNER=tt,slow_hot
+CONFIG=signoff/flume_tank_core.toml``, or ``make core CORNER=tt,slow_hot
+CONFIG=signoff/flume_tank_core.toml`` for the committed layouts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Layouts
+     - tt: dBm, DE %
+     - slow_hot: dBm, DE %
+     - Run (ATTEMPTS)
+   * - Start
+     - Both leaves as drawn for capacitance (design notes, section 6.7)
+     - 11.67, 36.8
+     - 10.59, 34.3
+     - ``stack-before-resistance bank-before-resistance``
+   * - 1
+     - pa_stack's straps doubled on TopMetal2 and its via areas cut into
+       4 um blocks (sw, vss and inner 98, 106 and 121 mohm)
+     - 11.83, 37.9
+     - 10.76, 35.3
+     - ``bank-before-resistance``
+   * - 2
+     - Attempt 1 and the bank's top path on via arrays with a TopMetal2 sw
+       exit (the committed layouts)
+     - 11.94, 40.8
+     - 10.90, 38.1
+     - committed
+   * - 3
+     - Attempt 2 with each unit's top drain strip tapped in nine places up to
+       a TopMetal1 riser (top path 7 to 10 ohm a unit against 27 to 30)
+     - 11.97, 42.8
+     - 10.95, 40.1
+     - ``bank-strip-taps``
+
+Attempt 3 raised the bank's off-state capacitance at code 0 from 1.185 to
+1.325 pF for 0.04 dB, so it was not kept. With the bank's drain resistance cut
+by three, its Q at code 15 rose only from 7.6 to 11.4 (31.8 with capacitance
+alone), and where the rest of the loss lies was not located. The next step is
+a redraw of the switch groups with shorter fingers, whose strips carry less
+current each. With capacitance alone the branch gives 11.17 dBm at slow_hot
+(section 6.3), so the row is missed by 0.1 dB only where wire resistance is
+counted.

@@ -36,68 +36,65 @@ The branch bench drives it through 50 ohm, with about 10 mV of ripple.
 
 ## Status
 
-This is the second cut of the whole branch on schematic transistors, with the
-calibration logic running in Icarus through ngspice's d_cosim. The search finds
-a crossing inside the bank at every corner, and at tt and fast_hot every
-binding row of the branch is met. Nothing is drawn yet. The rows below are
-unmet and stand in `signoff/pending` with their attempts:
+This is the third cut: the whole branch with pa_stack and q_bank drawn in
+Magic Tcl (doc/layout_pa_stack.png, doc/layout_q_bank.png), both clean in the
+kit's KLayout deck and matching their schematics, and the other blocks as
+schematic transistors, with the calibration logic running in Icarus through
+ngspice's d_cosim. The search finds a crossing inside the bank at every
+corner, one code lower than on the schematic. The rows below are unmet and
+stand in `signoff/pending` with their attempts:
 
-- Von at slow_hot (+170 mV) and slow_cold (+294 mV). The samplers open 48 to
-  50 ps after the gate's crossing there, against 32 ps at tt, while SW still
-  falls at 8 to 10 V/ns, so the sensor reads Von low and the search stops two
-  codes early (records of attempts, section 3).
-- Peak Vds on the hv cascode at slow_cold (3.62 V), where the search steps back
-  from code 7 to 8, and at fast_cold (3.50 V), after rf_in restarts from a
-  3 ns stop (records of attempts, section 4).
+- Von at tt, slow_hot and slow_cold (+@VON_TT@, +@VON_SH@ and +@VON_SC@ mV). The samplers
+  open 30 to 49 ps after the gate's crossing while SW still falls at 8 to
+  12 V/ns, so the sensor reads Von low and the search stops one code early
+  (records of attempts, sections 3 and 6.1).
+- Peak Vds on the hv cascode at fast_cold (@HV_FC@ V), at the first turn-offs
+  after rf_in restarts from a 3 ns stop (records of attempts, sections 4 and
+  6.2).
 - Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
-  +60.8 mV, set by the latch devices' mismatch (records of attempts, section
+  +60.36 mV, set by the latch devices' mismatch (records of attempts, section
   2.4).
+- Output power of the drawn core with its wire resistance, 10.90 dBm at
+  slow_hot (records of attempts, section 6.4).
 
-The lv clamp's gate sits above the lv rating against its bulk, and the
-driver's last on-time with rf_in stopping high exceeds 0.55 of the period
-when vb is left far from its trim. Both are open items of the same list.
-Layout, the real-number model, the logic's bench and flow, the planted faults
-and the datasheet are later stages.
+The branch rows are judged on the leaves extracted with capacitance only, so
+that one branch run stays within its 25 minutes. Wire resistance is extracted
+in the analog configuration of the drawn core, where it costs 0.3 dB and 5
+points of drain efficiency at tt (core bench, code 6). The drawn leaves add
+about 0.25 pF at SW against the plan's 0.1 pF. The lv clamp's gate sits above
+the lv rating against its bulk, and the driver's duty tops out 0.5% above
+50% at the fast corners. These are open items of the same list. The
+real-number model, the logic's bench and flow, the planted faults and the
+datasheet are the next stage.
 
 ## Results
 
-The table gives the branch figures at each corner, from `make branch
-CORNER=<corner>` (the bench that sign-off runs), on the schematic. Corners are
+The table gives the branch figures at each corner from the sign-off run of CI
+(`make check`, the branch bench, which `make branch CORNER=<corner>` also
+runs), with pa_stack and q_bank extracted with capacitance only. Corners are
 those of the locked limits (vdd 1.08 V at the slow corners and 1.32 V at the
 fast ones, vpa 0.95 and 1.05 V, -40 and 85 C).
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output power (dBm) | at least 11 | 12.43 | 11.02 | 11.49 | 12.89 | 13.37 |
-| Drain efficiency (%) | at least 35 | 44.1 | 38.8 | 45.2 | 43.2 | 47.6 |
-| Von (mV) | magnitude at most 120 | +22 | +170 | +294 | +14 | -40 |
-| Calibration time (ns) | at most 300 | 173.6 | 175.2 | 163.0 | 172.8 | 172.0 |
-| Peak Vds, hv devices (V) | at most 3.3 | 3.03 | 2.67 | 3.62 | 3.23 | 3.50 |
-| Peak Vds, lv switch (V) | at most 1.3 | 0.74 | 0.72 | 0.71 | 0.76 | 0.77 |
-| Calibrated code | 4 to 11 at tt | 6 | 6 | 8 | 6 | 6 |
-| Code margin | at least 1 | 6 | 6 | 7 | 6 | 6 |
-| Total supply power (mW) | at most 70 at tt | 66.6 | 53.2 | 52.0 | 79.8 | 79.5 |
-| PAE (%, stretch) | 40 at tt | 26.2 | 23.8 | 27.1 | 24.4 | 27.3 |
+@BRANCH_TABLE@
 
-Other figures, each from the named run on the schematic:
+Other figures, each from the named run:
 
-| Figure | Limit | Result | Run |
-| --- | --- | --- | --- |
-| q at code 0 | at least 1.30 | 1.511 | `make qsweep CORNER=tt` |
-| q at code 15 | at most 1.05 | 1.031 | `make qsweep CORNER=tt` |
-| Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.8 mV | `make offset CORNER=tt` |
-| Drain efficiency at 35% duty (stretch) | 30% | 47.1% at tt, 37.3 to 50.9% over the corners | `make duty35 CORNER=<corner>` |
-| Core output power, bench drives, code 6 | at least 11 dBm (next stage's row) | 12.40 dBm at tt | `make core CORNER=tt` |
+| Figure | Limit | Result | Source | Run |
+| --- | --- | --- | --- | --- |
+| q at code 0 | at least 1.30 | @Q0@ | extracted | `make qsweep CORNER=tt` |
+| q at code 15 | at most 1.05 | @Q15@ | extracted | `make qsweep CORNER=tt` |
+| Capacitance at SW, code 0 | plan: 0.1 pF for layout | @CSW@ pF against 2.310 pF, so the layout adds @CADD@ fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
+| Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.36 mV | schematic | `make offset CORNER=tt` |
+| Drain efficiency at 35% duty (stretch) | 30% | @D35@ over the corners | extracted | `make duty35 CORNER=<corner>` |
+| Drawn core output power, bench drives, code 6 | at least 11 dBm | @CORE@ | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
+| Area | none | pa_stack @AREA_STACK@ um2, q_bank @AREA_BANK@ um2 | drawn | `make check` |
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
-driver draws 27 mW of it at tt, about half for the cascode gate's coupling
+driver draws @PDRV@ mW of it at tt, about half for the cascode gate's coupling
 charge.
 
-The same figures come out of the sign-off run of CI (`make check`), whose
-verdict is SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
-last CI run on a clean clone took 17.3 minutes and 96.7 CPU minutes on this
-8-core machine; the plan's aim is 30 minutes and 80 CPU minutes, so the CPU
-total is over it.
+The sign-off run of CI runs both configurations whole, and its verdict is
+SIGNOFF OPEN: every failing item stands in `signoff/pending`. @CI_TIME@
 
 ## Commands
 
@@ -114,14 +111,20 @@ installed on the machine. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the list in `signoff/pending`, which CI prints.
 
-Other targets, each at `CORNER` (default tt): `qsweep`, `offset`, `core`,
-`duty35`, `code-step`, `driver-duty`, `strobe-phase`, `branch-rf-late` and
-`branch-rf-mid` (rf_in starting 150 ns after reset release, or between the
-first two decisions), and `code-sweep` (with `LFEED`, `XEXCESS`, `DUTIES` and
-`CODES`). A deck's parameter goes through `AT`, for example `make core
-CORNER=slow_hot AT=code=0,1,2,3`. `make crossings` runs the shortest bench of
-each block at the crossing corners of benches/crossings.toml, and `make attempt
-ATTEMPTS=... BENCH=...` reruns a recorded attempt from doc/attempts.
+`make layouts` draws both leaves into build/gds, and `make layout-png`
+redraws the layout pictures in doc/. Other targets, each at `CORNER` (default
+tt): `qsweep`, `offset`, `core`, `duty35`, `code-step`, `driver-duty`,
+`strobe-phase`, `branch-rf-late` and `branch-rf-mid` (rf_in starting 150 ns
+after reset release, or between the first two decisions),
+`branch-offset-high` and `branch-offset-low` (the offset bench's worst sample
+of each sign applied as a vref step), and `code-sweep` (with `LFEED`,
+`XEXCESS`, `DUTIES` and `CODES`). A deck's parameter goes through `AT`, for
+example `make core CORNER=slow_hot AT=code=0,1,2,3`. `SCHEMATIC=1` simulates
+the schematics of the drawn leaves, and
+`CONFIG=signoff/flume_tank_core.toml` runs a bench of the drawn core's
+configuration, with wire resistance. `make crossings` runs the shortest bench
+of each block at the crossing corners of benches/crossings.toml, and `make
+attempt ATTEMPTS=... BENCH=...` reruns a recorded attempt from doc/attempts.
 
 ## CPU time
 
