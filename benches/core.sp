@@ -7,7 +7,8 @@ core: pa_core on the board model with bench drives, typical calibrated code
 .include ../build/netlist/bank_driver.spice
 
 * ---------------------------------------------------------------- stimulus
-.param code   = 6
+* code 5 is the branch's result at tt on the extracted core
+.param code   = 5
 .param bit3   = {floor(code/8)}
 .param bit2   = {floor(code/4) - 2*floor(code/8)}
 .param bit1   = {floor(code/2) - 2*floor(code/4)}

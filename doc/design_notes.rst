@@ -345,7 +345,12 @@ With a 2 ps step bound and reltol 1e-4 the whole branch took more than 25
 minutes of one core at tt and timed out. A 10 ps step bound, trtol 10, the
 default reltol and a 20 ns window ending at 282 ns bring it to 13.8 minutes,
 still over the 8-minute budget. Most of the rest is the 238 transistors
-evaluated at every step.
+evaluated at every step. On the extracted core, whose leaves give one
+transistor for each of their 283 fingers, the branch takes 12 to 20 minutes
+of one core with five runs sharing the machine. In CI, with ten branch runs
+and the offset samples sharing eight cores, the branch at fast_hot and
+fast_cold passed its 25-minute limit and was stopped, so the branch benches
+now have 50 minutes.
 
 4.5 Decks ran every corner at the typical supplies
 -------------------------------------------------
@@ -452,10 +457,11 @@ ground. About 145 fF of the sw-to-inner coupling lies in the cascode's own
 Metal1 finger strips. The cascode's contacts now cover 70% of each finger
 (about 5% more on-resistance by hand, which the capacitance-only extraction
 does not show), inner runs on Metal2 to Metal4 and sw on Metal5 and TopMetal1
-only, and the bank's mid strips lost their Metal2. The two leaves now add
-229 fF (csw_pf_code0 2.539 pF). The rest is in the device strips and the bank
-plates, so the plan's 0.1 pF is missed. q at code 0 stays 1.456, so the bank
-absorbs the difference about one code lower.
+only, and the bank's mid strips lost their Metal2. The two leaves then added
+229 fF (csw_pf_code0 2.539 pF), and the wider straps of section 6.9 brought
+it to 286 fF (2.596 pF). Most of it is in the device strips and the bank
+plates, so the plan's 0.1 pF is missed. q at code 0 stays 1.440, and the bank
+absorbs the difference one code lower (records of attempts, section 6.1).
 
 6.8 Operating point lost on the extracted stack
 -----------------------------------------------

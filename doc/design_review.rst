@@ -352,18 +352,18 @@ runs.
      - Code 0 could not reach q = 1.30
      - blocker
      - As section 5, with the layout's capacitance measured
-     - qsweep at tt, both leaves extracted: q 1.438 at code 0 and 1.018 at
-       code 15. The leaves add 229 to 280 fF at SW against the plan's
-       0.1 pF (design notes, section 6.7; sw-layout-capacitance in
-       signoff/pending)
+     - qsweep at tt, both leaves extracted: q 1.440 at code 0 and 1.019 at
+       code 15. The leaves add 286 fF at SW against the plan's 0.1 pF
+       (design notes, section 6.7; sw-layout-capacitance in signoff/pending)
    * - R2
      - Output power at slow_hot after layout
      - blocker
      - Cascode of about 1 ohm, feed coil re-centred
-     - branch at slow_hot, extracted: 11.17 dBm and 40.2% (records of
-       attempts, section 6.3). With wire resistance the core bench gives
-       10.90 dBm at slow_hot at code 6 (the core configuration), so the
-       drawn core's row is missed by 0.1 dB there (section 6.4 of the records)
+     - branch at slow_hot, extracted with capacitance only: 11.15 dBm and
+       40.4% (sign-off run, README). With wire resistance the core bench
+       gives 10.90 dBm at slow_hot at code 6 (the core configuration), so the
+       drawn core's row is missed by 0.1 dB there (records of attempts,
+       section 6.4). Open
    * - R3
      - Crossing lost to layout
      - blocker

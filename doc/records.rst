@@ -378,8 +378,12 @@ in signoff/pending as crossing-driver-fast-hot-low.
 
 These runs simulate pa_stack and q_bank from their extracted netlists
 (capacitance only, as in the sign-off run) and every other block from its
-schematic. The schematic runs of this section were made at the same time, on
-schematics that carry no estimated wire loads in the two drawn leaves.
+schematic. Sections 6.1 to 6.3 ran on the layouts from before the wire
+resistance was cut (the start of section 6.4), which add 229 fF at SW against
+286 fF now; the branch runs without offset in section 6.3 ran on a pa_stack
+one revision earlier still, 7 fF lighter at SW. The schematic runs were made
+at the same time, on schematics that carry no estimated wire loads in the two
+drawn leaves.
 
 6.1 Code sweep at every corner
 ------------------------------

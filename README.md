@@ -44,13 +44,13 @@ ngspice's d_cosim. The search finds a crossing inside the bank at every
 corner, one code lower than on the schematic. The rows below are unmet and
 stand in `signoff/pending` with their attempts:
 
-- Von at tt, slow_hot and slow_cold (+@VON_TT@, +@VON_SH@ and +@VON_SC@ mV). The samplers
-  open 30 to 49 ps after the gate's crossing while SW still falls at 8 to
-  12 V/ns, so the sensor reads Von low and the search stops one code early
-  (records of attempts, sections 3 and 6.1).
-- Peak Vds on the hv cascode at fast_cold (@HV_FC@ V), at the first turn-offs
-  after rf_in restarts from a 3 ns stop (records of attempts, sections 4 and
-  6.2).
+- Von at slow_hot and slow_cold (+176 and +186 mV). The samplers open 46 to
+  49 ps after the gate's crossing there while SW still falls at 9 to 10 V/ns,
+  so the sensor reads Von low and the search stops one code early (records of
+  attempts, sections 3 and 6.1).
+- Peak Vds on the hv cascode at fast_cold (3.42 V at 254.4 ns), at the first
+  turn-offs after rf_in restarts from a 3 ns stop (records of attempts,
+  sections 4 and 6.2).
 - Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
   +60.36 mV, set by the latch devices' mismatch (records of attempts, section
   2.4).
@@ -59,9 +59,13 @@ stand in `signoff/pending` with their attempts:
 
 The branch rows are judged on the leaves extracted with capacitance only, so
 that one branch run stays within its 25 minutes. Wire resistance is extracted
-in the analog configuration of the drawn core, where it costs 0.3 dB and 5
-points of drain efficiency at tt (core bench, code 6). The drawn leaves add
-about 0.25 pF at SW against the plan's 0.1 pF. The lv clamp's gate sits above
+in the analog configuration of the drawn core, where it costs 0.4 dB and 5
+points of drain efficiency at tt and slow_hot (core bench, code 6: 12.30 dBm
+and 45.5% against 11.94 dBm and 40.8% at tt). A branch that lost as much
+would come near the 35% efficiency row at slow_hot. That run was not
+finished: with wire resistance the branch's vb trim alone had not ended after
+20 minutes of one core at tt, and the run was stopped. The drawn leaves add
+about 0.29 pF at SW against the plan's 0.1 pF. The lv clamp's gate sits above
 the lv rating against its bulk, and the driver's duty tops out 0.5% above
 50% at the fast corners. These are open items of the same list. The
 real-number model, the logic's bench and flow, the planted faults and the
@@ -75,26 +79,41 @@ runs), with pa_stack and q_bank extracted with capacitance only. Corners are
 those of the locked limits (vdd 1.08 V at the slow corners and 1.32 V at the
 fast ones, vpa 0.95 and 1.05 V, -40 and 85 C).
 
-@BRANCH_TABLE@
+| Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power (dBm) | at least 11 | 12.49 | 11.15 | 11.68 | 12.94 | 13.29 |
+| Drain efficiency (%) | at least 35 | 45.7 | 40.4 | 45.7 | 44.8 | 49.3 |
+| Von (mV) | magnitude at most 120 | +62 | +176 | +186 | +13 | +19 |
+| Calibration time (ns) | at most 300 | 181.4 | 182.3 | 174.4 | 181.3 | 172.0 |
+| Peak Vds, hv devices (V) | at most 3.3 | 3.04 | 2.53 | 2.70 | 3.22 | 3.42 |
+| Peak Vds, lv switch (V) | at most 1.3 | 0.65 | 0.64 | 0.63 | 0.68 | 0.68 |
+| Calibrated code | 4 to 11 at tt | 5 | 5 | 6 | 5 | 6 |
+| Code margin | at least 1 | 5 | 5 | 6 | 5 | 6 |
+| Total supply power (mW) | at most 70 at tt | 66.7 | 53.5 | 53.6 | 79.9 | 78.7 |
+| PAE (%, stretch) | 40 at tt | 26.6 | 24.3 | 27.4 | 24.6 | 27.1 |
+| vb trim runs | none | 13 | 10 | 12 | 16 | 16 |
 
 Other figures, each from the named run:
 
 | Figure | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- |
-| q at code 0 | at least 1.30 | @Q0@ | extracted | `make qsweep CORNER=tt` |
-| q at code 15 | at most 1.05 | @Q15@ | extracted | `make qsweep CORNER=tt` |
-| Capacitance at SW, code 0 | plan: 0.1 pF for layout | @CSW@ pF against 2.310 pF, so the layout adds @CADD@ fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
+| q at code 0 | at least 1.30 | 1.440 | extracted | `make qsweep CORNER=tt` |
+| q at code 15 | at most 1.05 | 1.019 | extracted | `make qsweep CORNER=tt` |
+| Capacitance at SW, code 0 | plan: 0.1 pF for layout | 2.596 pF against 2.310 pF, so the layout adds 286 fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
 | Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.36 mV | schematic | `make offset CORNER=tt` |
-| Drain efficiency at 35% duty (stretch) | 30% | @D35@ over the corners | extracted | `make duty35 CORNER=<corner>` |
-| Drawn core output power, bench drives, code 6 | at least 11 dBm | @CORE@ | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
-| Area | none | pa_stack @AREA_STACK@ um2, q_bank @AREA_BANK@ um2 | drawn | `make check` |
+| Drain efficiency at 35% duty (stretch) | 30% | 48.5% at tt, 39.0 to 51.9% over the corners | extracted | `make duty35 CORNER=<corner>` |
+| Drawn core output power, bench drives, code 6 | at least 11 dBm | 11.94 dBm at tt; 10.90, 11.35, 12.41 and 12.79 dBm at slow_hot, slow_cold, fast_hot and fast_cold, so missed at slow_hot | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
+| Area | none | pa_stack 50,345 um2, q_bank 52,006 um2 | drawn | `make check` |
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
-driver draws @PDRV@ mW of it at tt, about half for the cascode gate's coupling
+driver draws 28 mW of it at tt, about half for the cascode gate's coupling
 charge.
 
 The sign-off run of CI runs both configurations whole, and its verdict is
-SIGNOFF OPEN: every failing item stands in `signoff/pending`. @CI_TIME@
+SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
+last CI run on a clean clone (the commit before the documents' last figures)
+took 48.7 minutes and 248 CPU minutes on this 8-core machine, against the
+plan's 30 minutes and 80 CPU minutes.
 
 ## Commands
 
@@ -128,19 +147,22 @@ attempt ATTEMPTS=... BENCH=...` reruns a recorded attempt from doc/attempts.
 
 ## CPU time
 
-The table gives the CPU time of one run of each bench, on one core.
+The table gives the time of one run of each bench. Runs that share the
+machine take longer, so the CI figures are wall times of single runs inside
+the sign-off run.
 
-| Bench | CPU time | Run |
+| Bench | Time | Run |
 | --- | --- | --- |
-| branch (vb trim and whole branch) | 5.7 to 9.1 min over the corners, 7.4 min at tt | `make branch`, each corner, with other runs sharing the machine |
-| offset, 20 samples | 10.0 min | `make offset CORNER=tt` |
-| core | about 4 s | `make core` |
-| qsweep | about 5 s | `make qsweep` |
-| code_step | about 15 s | code_step.sp at tt |
-| driver_duty | 63 to 115 s | driver_duty.sp, each corner |
+| branch (vb trim and whole branch) | 17 to 36 min over the corners, 22.5 min at tt | sign-off run of CI, ten branch runs and the offset samples on 8 cores |
+| branch | 12 to 20 min | `make branch`, each corner, five runs at once |
+| offset, 20 samples | 10.0 min of one core | `make offset CORNER=tt` |
+| code sweep at 50%, 16 codes | 12 to 15 min | `make code-sweep DUTIES=50`, each corner, extracted |
+| core, wire resistance | about 3 min a corner, extraction included | `make core CONFIG=signoff/flume_tank_core.toml` |
+| qsweep | about 1 min, extraction included | `make qsweep` |
 
 The branch bench misses the plan's 5 minutes of one core. Its 260 ns of
-transient evaluates about 420 transistors at an average step of 4 ps.
+transient evaluates about 560 transistors, 283 of them the drawn leaves'
+fingers, each a transistor of its own in the extracted netlist.
 
 ## Files
 
