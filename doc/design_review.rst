@@ -361,9 +361,9 @@ runs.
      - Cascode of about 1 ohm, feed coil re-centred
      - branch at slow_hot, extracted with capacitance only: 11.15 dBm and
        40.4% (sign-off run, README). With wire resistance the core bench
-       gives 10.90 dBm at slow_hot at code 6 (the core configuration), so the
-       drawn core's row is missed by 0.1 dB there (records of attempts,
-       section 6.4). Open
+       gives 10.999 dBm at slow_hot at code 5 (the core configuration), so
+       the drawn core's row is missed there (records of attempts, section
+       6.4). Open
    * - R3
      - Crossing lost to layout
      - blocker

@@ -543,12 +543,13 @@ fast_cold neither offset moves the result.
 -------------------------------------------------------
 
 The analog configuration extracts pa_stack and q_bank with wire resistance and
-holds the core bench (bench drives, code 6, the typical calibrated code of the
-branch) to at least 11 dBm at every corner. The table gives each layout that
-was run, with the core bench at tt and slow_hot (``make attempt
-ATTEMPTS="..." BENCH=core CORNER=tt,slow_hot
-CONFIG=signoff/flume_tank_core.toml``, or ``make core CORNER=tt,slow_hot
-CONFIG=signoff/flume_tank_core.toml`` for the committed layouts).
+holds the core bench (bench drives at the typical calibrated code) to at least
+11 dBm at every corner. The attempts ran at code 6, the branch's code at tt
+before the wire resistance was cut. The table gives each layout that was run,
+with the core bench at tt and slow_hot (``make attempt ATTEMPTS="..."
+BENCH=core CORNER=tt,slow_hot CONFIG=signoff/flume_tank_core.toml
+AT=code=6``, or ``make core CORNER=tt,slow_hot
+CONFIG=signoff/flume_tank_core.toml AT=code=6`` for the committed layouts).
 
 .. list-table::
    :header-rows: 1
@@ -587,6 +588,11 @@ Attempt 3 raised the bank's off-state capacitance at code 0 from 1.185 to
 by three, its Q at code 15 rose only from 7.6 to 11.4 (31.8 with capacitance
 alone), and where the rest of the loss lies was not located. The next step is
 a redraw of the switch groups with shorter fingers, whose strips carry less
-current each. With capacitance alone the branch gives 11.17 dBm at slow_hot
-(section 6.3), so the row is missed by 0.1 dB only where wire resistance is
-counted.
+current each. With capacitance alone the core bench gives 11.30 dBm at slow_hot
+at code 6 (``make core CORNER=slow_hot AT=code=6``), so the row is missed
+only where wire resistance is counted.
+
+With the committed layouts the branch at tt keeps code 5 (sign-off run), and
+the core bench now runs there. At code 5 it gives 12.03 dBm at tt and
+10.999 dBm at slow_hot, still under the row (``make core
+CORNER=tt,slow_hot CONFIG=signoff/flume_tank_core.toml``).

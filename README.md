@@ -54,11 +54,11 @@ stand in `signoff/pending` with their attempts:
 - Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
   +60.36 mV, set by the latch devices' mismatch (records of attempts, section
   2.4).
-- Output power of the drawn core with its wire resistance, 10.90 dBm at
-  slow_hot (records of attempts, section 6.4).
+- Output power of the drawn core with its wire resistance, 10.999 dBm at
+  slow_hot at code 5 (records of attempts, section 6.4).
 
-The branch rows are judged on the leaves extracted with capacitance only, so
-that one branch run stays within its 25 minutes. Wire resistance is extracted
+The branch rows are judged on the leaves extracted with capacitance only.
+Wire resistance is extracted
 in the analog configuration of the drawn core, where it costs 0.4 dB and 5
 points of drain efficiency at tt and slow_hot (core bench, code 6: 12.30 dBm
 and 45.5% against 11.94 dBm and 40.8% at tt). A branch that lost as much
@@ -102,7 +102,7 @@ Other figures, each from the named run:
 | Capacitance at SW, code 0 | plan: 0.1 pF for layout | 2.596 pF against 2.310 pF, so the layout adds 286 fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
 | Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.36 mV | schematic | `make offset CORNER=tt` |
 | Drain efficiency at 35% duty (stretch) | 30% | 48.5% at tt, 39.0 to 51.9% over the corners | extracted | `make duty35 CORNER=<corner>` |
-| Drawn core output power, bench drives, code 6 | at least 11 dBm | 11.94 dBm at tt; 10.90, 11.35, 12.41 and 12.79 dBm at slow_hot, slow_cold, fast_hot and fast_cold, so missed at slow_hot | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
+| Drawn core output power, bench drives, code 5 | at least 11 dBm | 12.03 dBm at tt; 10.999, 11.48, 12.49 and 12.88 dBm at slow_hot, slow_cold, fast_hot and fast_cold, so missed at slow_hot | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
 | Area | none | pa_stack 50,345 um2, q_bank 52,006 um2 | drawn | `make check` |
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
@@ -110,10 +110,12 @@ driver draws 28 mW of it at tt, about half for the cascode gate's coupling
 charge.
 
 The sign-off run of CI runs both configurations whole, and its verdict is
-SIGNOFF OPEN: every failing item stands in `signoff/pending`. The
-last CI run on a clean clone (the commit before the documents' last figures)
-took 48.7 minutes and 248 CPU minutes on this 8-core machine, against the
-plan's 30 minutes and 80 CPU minutes.
+SIGNOFF OPEN: every failing item stands in `signoff/pending`. The last whole
+CI run on a clean clone took 48.7 minutes and 248 CPU minutes on this 8-core
+machine, against the plan's 30 minutes and 80 CPU minutes. It ran the core
+bench at code 6; the move to code 5, which no row of the models configuration
+reads, was then signed off in a clean clone with `make all` and `signoff run
+signoff/flume_tank_core.toml` (SIGNOFF OPEN, 4.2 minutes).
 
 ## Commands
 
