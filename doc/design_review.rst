@@ -386,7 +386,7 @@ runs.
      - major
      - Target with room for sensor error
      - The offset bench's worst samples (+60.36 and -12.47 mV) applied as
-       vref steps in the branch at slow_hot and fast_cold: output power and
+       vref shifts in the branch at slow_hot and fast_cold: output power and
        efficiency hold; at slow_hot the positive offset keeps one code more
        and Von reaches +276 mV (records of attempts, section 6.3). Open with
        zvs_error

@@ -485,7 +485,7 @@ first turn-offs after rf_in restarts from its 3 ns stop, at code 6
 The offset bench's worst samples at tt are +60.36 mV (seed 9) and -12.47 mV
 (seed 17) (``make offset CORNER=tt``). The branch draws its mismatch in its
 own netlist order, so the same seed there gives other devices other draws. Each
-offset is therefore applied as a step of vref of a quarter of it, which moves
+offset is therefore applied as a shift of vref by a quarter of it, which moves
 the comparator's trip point at SW by the same amount
 (``make branch-offset-high CORNER=<corner>`` and ``branch-offset-low``).
 

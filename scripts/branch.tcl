@@ -13,7 +13,7 @@ foreach part {waves spice_run branch_figures branch_deck} {
 set options {
     {duty.arg 50     "duty setting in percent (50 or 35)"}
     {rf.arg   normal "rf_in start: normal (20 ns before reset release), mid (between the first two decisions) or late (150 ns after release)"}
-    {offset.arg 0    "comparator offset in mV at SW, applied as a step of vref"}
+    {offset.arg 0    "comparator offset in mV at SW, applied as a shift of vref"}
 }
 if {[catch {array set option [cmdline::getoptions argv $options "branch.tcl \[options\]"]} message]} {
     puts stderr $message

@@ -138,7 +138,7 @@ tt): `qsweep`, `offset`, `core`, `duty35`, `code-step`, `driver-duty`,
 `strobe-phase`, `branch-rf-late` and `branch-rf-mid` (rf_in starting 150 ns
 after reset release, or between the first two decisions),
 `branch-offset-high` and `branch-offset-low` (the offset bench's worst sample
-of each sign applied as a vref step), and `code-sweep` (with `LFEED`,
+of each sign applied as a vref shift), and `code-sweep` (with `LFEED`,
 `XEXCESS`, `DUTIES` and `CODES`). A deck's parameter goes through `AT`, for
 example `make core CORNER=slow_hot AT=code=0,1,2,3`. `SCHEMATIC=1` simulates
 the schematics of the drawn leaves, and
