@@ -484,8 +484,10 @@ stack, Magic treats a via area as one node, so parallel metals shared no
 current until the via areas were cut into 4 um blocks; the vss rail and strap
 gained TopMetal2, the casg array two TopMetal2 stripes and cas_drive three
 Metal4 stripes. The sw, vss and inner paths fell from 186, 151 and 174 mohm
-to 98, 106 and 121 mohm. The core bench with wire resistance now gives
-12.08 dBm and 44.6% with the bank extracted with capacitance only, and
-11.94 dBm and 40.8% with both (code 6, core configuration). Feeding the bank's drain strips along their length
-raised its off-state capacitance by 222 fF for a Q of 12, so the strips stay
-fed from one end.
+to 98, 106 and 121 mohm. The core bench at tt and code 6 now gives
+12.08 dBm and 44.6% with only pa_stack extracted with wire resistance (a
+scratch copy of the models configuration, not in the repository), and
+11.94 dBm and 40.8% with both leaves (``make core CORNER=tt AT=code=6
+CONFIG=signoff/flume_tank_core.toml``). Feeding the bank's drain strips along
+their length raised its off-state capacitance by 222 fF for a Q of 12, so the
+strips stay fed from one end.

@@ -58,16 +58,17 @@ stand in `signoff/pending` with their attempts:
   slow_hot at code 5 (records of attempts, section 6.4).
 
 The branch rows are judged on the leaves extracted with capacitance only.
-Wire resistance is extracted
-in the analog configuration of the drawn core, where it costs 0.4 dB and 5
-points of drain efficiency at tt and slow_hot (core bench, code 6: 12.30 dBm
-and 45.5% against 11.94 dBm and 40.8% at tt). A branch that lost as much
+Wire resistance is extracted in the analog configuration of the drawn core,
+where it costs 0.4 dB and 5 points of drain efficiency at tt and slow_hot
+(core bench at code 6, 12.30 dBm and 45.5% against 11.94 dBm and 40.8% at
+tt, from `make core CORNER=tt,slow_hot AT=code=6` without and with
+`CONFIG=signoff/flume_tank_core.toml`). A branch that lost as much
 would come near the 35% efficiency row at slow_hot. That run was not
 finished: with wire resistance the branch's vb trim alone had not ended after
 20 minutes of one core at tt, and the run was stopped. The drawn leaves add
-about 0.29 pF at SW against the plan's 0.1 pF. The lv clamp's gate sits above
+about 0.29 pF at SW (qsweep, below) against the plan's 0.1 pF. The lv clamp's gate sits above
 the lv rating against its bulk, and the driver's duty tops out 0.5% above
-50% at the fast corners. These are open items of the same list. The
+50% at the fast corners (`make driver-duty CORNER=fast_hot`). These are open items of the same list. The
 real-number model, the logic's bench and flow, the planted faults and the
 datasheet are the next stage.
 
