@@ -9,13 +9,19 @@ namespace eval spice_run {
 
 # The deck names its table @TABLE@; the table is read back with waves::read.
 proc spice_run::run {folder name deck} {
+    set table_path [file join $folder $name.txt]
+    file delete $table_path
+    simulate $folder $name [string map [list @TABLE@ $table_path] $deck]
+    return [waves::read $table_path]
+}
+
+# Runs a deck in folder and returns its log, failing on any error line.
+proc spice_run::simulate {folder name deck} {
     variable failure_pattern
     set deck_path [file join $folder $name.sp]
     set log_path [file join $folder $name.log]
-    set table_path [file join $folder $name.txt]
-    file delete $table_path
     set channel [open $deck_path w]
-    puts $channel [string map [list @TABLE@ $table_path] $deck]
+    puts $channel $deck
     close $channel
 
     # Relative paths in the deck, such as the logic image, resolve in the run folder.
@@ -32,7 +38,7 @@ proc spice_run::run {folder name deck} {
     if {$status} {
         error "spice_run: ngspice stopped on $name: $message (see $log_path)"
     }
-    return [waves::read $table_path]
+    return $log
 }
 
 proc spice_run::read_text {path} {
