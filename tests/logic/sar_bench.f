@@ -1,0 +1,4 @@
+rtl/cal_sar.sv
+model/flume_tank_model.sv
+tests/logic/strongarm_model.sv
+tests/logic/sar_bench.sv
