@@ -64,7 +64,7 @@ the strobe reaches the rail; the next branch run ended at code 0 as Von above
 the target at every code requires.
 
 1.8 One-shot with no period reference
-------------------------------------
+-------------------------------------
 The second driver ended each on-time with a ramp precharged while rf_in was low
 and discharged through a floor current. Its longest on-time followed the
 corner, so it could not stay under 0.55 of the period at ss and still reach
@@ -176,8 +176,8 @@ vcas. Its gate is then 1.42 to 1.45 V against a grounded bulk, above the
 The cascode gate node draws about 10 pC a cycle from cas_drive, which is 21 mW
 at a 1.5 V swing and 1.4 GHz, and with the PA and the driver it broke the 70 mW
 supply row. The vcas pin also dropped to about 0.83 V through its 50 ohm source.
-An hv pMOS pull-up gives only 29 uA/um at 1.5 V of |Vgs|, so an edge inside the
-on-time needed about 2 mm of it, whose gate charge would double the stage's
+An hv pMOS pull-up gives only 29 uA/um with 1.5 V of gate drive, so an edge
+inside the on-time needed about 2 mm of it, whose gate charge would double the stage's
 power again. cas_drive is now an lv stage in pa_driver that swings from 0 to
 vdd. At tt this costs 1.1 points of drain efficiency and 0.12 dB of output
 power against a 1.5 V swing (core.sp, code 2 to 8, bench drives), and the
@@ -274,8 +274,8 @@ makes 4 wrong decisions at ss.
 3.8 StrongARM too slow inside one on-time
 -----------------------------------------
 A PMOS-input StrongARM stacks its latch under the tail and the pair, and in
-this kit Vtn + |Vtp| is about 1.1 V at tt and more than the 1.08 V supply at ss
-and -40 C. Its outputs settled near 0.55 V with both latch devices barely on,
+this kit Vtn plus the magnitude of Vtp is about 1.1 V at tt and more than the
+1.08 V supply at ss and -40 C. Its outputs settled near 0.55 V with both latch devices barely on,
 regeneration took 200 to 260 ps at tt, and at slow_cold it did not decide at
 all inside the 280 ps between the strobe and turn-off. Double-tail variants
 stalled in the same mid-rail region or decided with the wrong sign at some
@@ -353,7 +353,7 @@ fast_cold passed its 25-minute limit and was stopped, so the branch benches
 now have 50 minutes.
 
 4.5 Decks ran every corner at the typical supplies
--------------------------------------------------
+--------------------------------------------------
 The first cut's decks defined ``.param vdd=1.2 vpa=1.0 vcas=1.5`` after the
 corner's own values, and ngspice keeps the last definition, so qsweep,
 offset, core_sweep and the other decks ran at the typical supplies at every
@@ -491,3 +491,51 @@ scratch copy of the models configuration, not in the repository), and
 CONFIG=signoff/flume_tank_core.toml``). Feeding the bank's drain strips along
 their length raised its off-state capacitance by 222 fF for a Q of 12, so the
 strips stay fed from one end.
+
+7 Model and logic
+=================
+
+7.1 Model crossing with small-signal capacitance
+------------------------------------------------
+With Csw from the AC run at SW biased at vpa and nothing else, the model's
+search at tt kept code 8 against the transistors' 4, and its output power read
+0.35 to 0.77 dB high at 50% duty and up to 1.44 dB high at 35% (model code
+sweep at tt). The stack's capacitance grows as SW nears 0 V, where the cascode
+conducts again. An AC run at SW biased from 0 to 0.8 V at code 0 now gives an
+added capacitance below a knee (5.85 pF up to 0.238 V at tt), which moved the
+model's crossing to code 6. It still sits two codes high, because the model's
+Von rises about 50 mV a code against the transistors' 140 mV.
+
+7.2 Stack resistance after turn-on
+----------------------------------
+The 35% error came from the cascode gate, which rises about 40 ps after the
+switch gate, so the stack stays at 2 to 65 ohm for the first 50 to 150 ps of
+each on-time. The model bench replays the driver's own gate and cas_drive
+waveforms onto two stacks with SW held at 0.1 and 0.2 V and takes the
+resistance in eight 25 ps windows. The first window's mean conductance came
+out zero or negative, because the rising cascode gate couples current into
+SW, so each window is floored at 1/50 of the settled conductance (65 ohm at
+tt). The 35% error fell to at most 0.46 dB over the code sweep.
+
+7.3 Mode changes at whole steps
+-------------------------------
+Changing the switch mode (off, below the knee, reverse conduction) only at
+whole time steps gave Von errors of up to 40 mV at 400 steps a period. A step
+in which SW crosses a mode boundary is now a blend of the two modes' steps,
+weighted by where SW crosses, and the results agree within 0.1 mV from 200 to
+1600 steps.
+
+7.4 Failures hidden by a string select
+--------------------------------------
+In the first cut of sar_bench every failure was reported as a pass: Icarus
+returns an empty string from ``?:`` on strings, so the failure text was empty
+and the case was not counted. An ``if`` replaced the select, and the bench now
+fails 70 of 70 cases with cal_sar's decision polarity inverted.
+
+7.5 Unknown outputs before the first clock edge
+-----------------------------------------------
+With rst_n declared low from time 0, Icarus never sees a falling edge, so the
+asynchronous reset does not act and cal_sar's outputs stay unknown until the
+first clock edges (5.7 ns, and 11.4 ns for decide), 572 unknown samples in
+the reset test. Silicon is not affected. The reset test drives rst_n from x
+to 0 at time 0, as a power-up does.

@@ -17,7 +17,8 @@ reviewed in two more rounds. Each finding below gives the failing case, its
 severity, the fix and the run that covers it, with the result of that run.
 Figures are from the schematic. Sections 2 to 4 give the runs of the first cut,
 whose circuits have since changed; section 5 gives the runs of the second cut,
-and section 6 those of the drawn core.
+section 6 those of the drawn core and section 7 those of the model and the
+logic.
 
 2 First review
 ==============
@@ -308,7 +309,7 @@ circuit changed under them. The table lists them.
      - blocker
      - Re-centred bank, code sweep at the corners
      - As F1; the sweeps at 49.5 and 50.5% duty and at slow_cold and
-       fast_hot are not run (code-sweep-corners in signoff/pending)
+       fast_hot were run later on the drawn core (section 6)
    * - R8
      - RF late or absent at reset release
      - major
@@ -371,8 +372,10 @@ runs.
      - ``make code-sweep DUTIES=50`` at every corner, schematic and
        extracted: one crossing each on the extracted core, one code lower
        than on the schematic at every corner, with four to six codes below
-       and nine to eleven above (records of attempts, section 6.1). 49.5 and
-       50.5% duty are not run (code-sweep-corners in signoff/pending)
+       and nine to eleven above (records of attempts, section 6.1). On the
+       final layouts at 49.5 and 50.5% duty: one crossing at every corner,
+       and one percent of duty moves the kept code by at most one (records
+       of attempts, section 7.2)
    * - V1
      - Cascode over 3.3 V at the codes that the search visits
      - blocker
@@ -401,3 +404,53 @@ runs.
        against 12.26 dBm and 45.9% with capacitance only; the core
        configuration now extracts both leaves with wire resistance. Open at
        slow_hot (records of attempts, section 6.4)
+
+7 Runs of the model and the logic
+=================================
+
+The self-checking bench, the reset test and the flow of cal_sar, and the
+model's comparison with the transistors, found the cases below. None changes
+the architecture, and none is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - M1
+     - At 35% duty with pol high the downward search keeps code 15 at its
+       first decision, so the bank is never searched at 35%
+     - major
+     - None yet: pol's inversion was planned for a search that met the
+       crossing from either side. The stretch row is met at code 15, where
+       efficiency is highest at every corner
+     - Code sweep at 35% duty at every corner: Von stays above the target at
+       every code, least +130 to +361 mV (records of attempts, section 7.1);
+       duty35 in the sign-off run keeps code 15 with at_limit high at every
+       corner. Open (duty35-no-search in signoff/pending)
+   * - M2
+     - at_limit is a decode of the code gated by done, so a kept code 1 can
+       pulse it in gates as the code leaves 0000
+     - minor
+     - A register for at_limit would remove it; not made
+     - sar_bench on the RTL and a scratch zero-delay run of the flow's gate
+       netlist, which is not in the repository: no pulse seen; no run with
+       SDF timing. Open (at-limit-decode)
+   * - M3
+     - The flow's hold slack on cmp and valid rests on the comparator moving
+       them no sooner than 0.3 ns after clk_cal's falling edge
+     - minor
+     - The SDC states the assumption
+     - sar_flow: 0.274 ns of input hold slack at fast; the StrongARM's
+       preset delay against that edge is not measured. Open (sar-input-hold)
+   * - M4
+     - The model's drain efficiency and Von slope against the transistors'
+     - minor
+     - Only output power has a row; the model's efficiency is not used to
+       choose a code
+     - Model bench at every corner: efficiency 5 to 7 points high; model code
+       sweep at tt: crossing at code 6 against 4. Open (model-efficiency)

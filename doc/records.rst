@@ -596,3 +596,187 @@ With the committed layouts the branch at tt keeps code 5 (sign-off run), and
 the core bench now runs there. At code 5 it gives 12.03 dBm at tt and
 10.999 dBm at slow_hot, still under the row (``make core
 CORNER=tt,slow_hot CONFIG=signoff/flume_tank_core.toml``).
+
+7 Code sweeps and planted faults
+================================
+
+7.1 Code sweeps at 50% and 35% duty
+-----------------------------------
+
+The sweeps hold the code fixed and trim vb on the driver with the core as its
+load, on the extracted core (``make sweep-data CORNER=<corner>``, which runs
+``make code-sweep DUTIES="50 35"`` and writes doc/data/code_sweep_<corner>.dat).
+The table gives, at 50% duty, the code that a correct search keeps (the first
+code from 15 down whose Von is at or below +75 mV) with Von there and one code
+up, output power and efficiency at that code, and the steady hv peak at
+code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code kept, Von and Von one up (mV)
+     - Pout (dBm), DE (%) at that code
+     - Von at codes 0 and 15 (mV)
+     - Steady hv Vds at code 0 (V)
+   * - tt
+     - 4: -14, +97
+     - 12.49, 43.0
+     - -90, +1255
+     - 3.40
+   * - slow_hot
+     - 4: +73, +189
+     - 11.28, 40.5
+     - -70, +1190
+     - 2.92
+   * - slow_cold
+     - 5: +38, +183
+     - 11.81, 45.6
+     - -124, +1154
+     - 3.22
+   * - fast_hot
+     - 5: +66, +166
+     - 12.94, 44.0
+     - -36, +1202
+     - 3.48
+   * - fast_cold
+     - 5: -23, +78
+     - 13.39, 48.1
+     - -78, +1197
+     - 3.75
+
+The fixed-code sweep keeps one code less than the branch's search at every
+corner but fast_hot, where both keep code 5 (sign-off run); the search reads
+Von through the sensor. Codes 0
+to 3 are not visited by a search that keeps code 4 or 5, so the steady peaks
+over 3.3 V at code 0 at tt and the fast corners lie outside the search's
+run.
+
+At 35% duty Von falls with the code to a minimum and rises again, and stays
+above the target at every code at every corner, so the search with pol high
+keeps code 15 at its first decision. Drain efficiency is highest at code 15 at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least Von (mV) and its code
+     - Code 15: Von (mV), Pout (dBm), DE (%)
+   * - tt
+     - +168 at 10
+     - +354, 10.82, 46.6
+   * - slow_hot
+     - +361 at 9
+     - +514, 8.17, 38.4
+   * - slow_cold
+     - +311 at 9
+     - +451, 8.53, 42.1
+   * - fast_hot
+     - +192 at 11
+     - +270, 11.71, 47.1
+   * - fast_cold
+     - +130 at 12
+     - +191, 12.18, 51.6
+
+7.2 Code sweeps at 49.5% and 50.5% duty
+---------------------------------------
+
+The sweeps at 49.5% and 50.5% duty cover codes 2 to 9, around every crossing
+(``make code-sweep CORNER=<corner> DUTIES="49.5 50.5" CODES="2 3 4 5 6 7 8
+9"``). The table gives the trimmed duty and the kept code with its Von and
+the Von one code up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 49.5%: duty, code kept, Von and Von one up (mV)
+     - 50.5%: duty, code kept, Von and Von one up (mV)
+   * - tt
+     - 49.56%, 5: +47, +168
+     - 50.56%, 4: -1, +120
+   * - slow_hot
+     - 49.50%, 4: +57, +165
+     - 50.55%, 3: -6, +98
+   * - slow_cold
+     - 49.52%, 5: +19, +153
+     - 50.47%, 5: +64, +216
+   * - fast_hot
+     - 49.57%, 5: +52, +144
+     - 50.55%, 4: +7, +90
+   * - fast_cold
+     - 49.49%, 6: +55, +174
+     - 50.43%, 5: -13, +94
+
+Every sweep has one crossing inside codes 2 to 9, and one percent of duty
+moves the kept code by at most one. At slow_cold and fast_cold the trim stopped at
+50.47% and 50.43%, 0.03 and 0.07 points short of 50.5%, at the driver's duty
+ceiling there (driver-duty-ceiling in signoff/pending).
+
+7.3 Planted faults
+------------------
+
+Each planted fault is a patch in tests/faults that sign-off applies to a copy
+of the project. Before the four were chosen, three other slips were tried on
+the core bench of the drawn core's configuration at tt, where the row needs
+11 dBm and the clean core gives 12.03 dBm. None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip tried
+     - Result at tt
+   * - pa_core's code bus to bank_driver in reverse bit order (code 5 acts as
+       code 10)
+     - 11.62 dBm, still over the row, because output power changes by only
+       about 0.1 dB a code
+   * - pa_stack's cas_drive and vcas pins swapped in pa_core
+     - ngspice stopped, which is no catch
+   * - The bias inverters of every bank bit fed from the other level-shifter
+       phase
+     - 12.00 dBm, Von +624 mV, no row missed
+
+The faults that were kept, and what each fails, are listed in the table
+(each from a run of the named check on a patched copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Fails
+   * - bank_bit3_phase
+     - The pre-driver of bank bit 3 reads the other level-shifter phase, so
+       bit 3 is in while code3 is low. It moves the model's Csw at every code
+     - q_bank_high: q at code 0 is 1.160 (qsweep)
+   * - bank_bit2_pins
+     - pa_core's instance of q_bank takes bit 2's gate and bias nets in each
+       other's places
+     - q_bank_low: q at code 15 is 1.093 (qsweep), and q at code 0 1.277
+   * - bank_map_typo
+     - One unit of bit 2 in q_bank's array map typed as bit 3
+     - lvs of q_bank in the drawn core's configuration (cap_cmim areas differ
+       on bits 2 and 3)
+   * - sar_polarity
+     - cal_sar's decision polarity inverted
+     - logic_bench: 70 of 70 cases fail (sar_bench)
+
+7.4 Model against the transistors
+---------------------------------
+
+``make model-code-sweep`` runs the model at every code at tt with the
+parameters of tests/cases/model_tt.params (50.04% and 34.97% duty, the duties
+of the transistors' sweep) and compares it with the transistors' code sweep of
+section 7.1. Output power lies within 0.50 dB at 50% duty (largest at code 0)
+and within 0.46 dB at 35%. The model keeps code 6 at 50% against the
+transistors' 4, and both keep code 15 at 35%. The model's Von at 35% falls
+from +817 mV at code 0 to +183 mV at code 9 and lies within 45 mV of the
+transistors' from code 3 to code 13.
+
+``make model-contours`` maps the model's output power and drain efficiency at
+tt over load resistances of 10 to 60 ohm and excess reactances of -30 to
++50 ohm, at codes 0, 8 and 15 and at 50% and 35% duty (doc/model_contours_*.png).
+At 50% duty the output power peak moves from about 15 + j5 ohm at code 0 to
+10 + j5 ohm at code 15, and the efficiency contours turn towards higher excess
+reactance as the code rises.

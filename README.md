@@ -36,13 +36,18 @@ The branch bench drives it through 50 ohm, with about 10 mV of ripple.
 
 ## Status
 
-This is the third cut: the whole branch with pa_stack and q_bank drawn in
-Magic Tcl (doc/layout_pa_stack.png, doc/layout_q_bank.png), both clean in the
-kit's KLayout deck and matching their schematics, and the other blocks as
-schematic transistors, with the calibration logic running in Icarus through
-ngspice's d_cosim. The search finds a crossing inside the bank at every
-corner, one code lower than on the schematic. The rows below are unmet and
-stand in `signoff/pending` with their attempts:
+This is the fourth cut, which completes the specification: the whole branch
+with pa_stack and q_bank drawn in Magic Tcl (doc/layout_pa_stack.png,
+doc/layout_q_bank.png), both clean in the kit's KLayout deck and matching
+their schematics, the other blocks as schematic transistors, and the
+calibration logic running in Icarus through ngspice's d_cosim. A real-number
+model of the branch (model/flume_tank_model.sv) takes its parameters from
+block runs at each corner and agrees with the transistors on output power.
+cal_sar has a self-checking bench around the model, a reset test and a run
+through the stock OpenROAD flow (flow/run.sh). Four planted faults stand in the
+sign-off configurations, and doc/datasheet.rst is the datasheet.
+
+The rows below are unmet and stand in `signoff/pending` with their attempts:
 
 - Von at slow_hot and slow_cold (+176 and +186 mV). The samplers open 46 to
   49 ps after the gate's crossing there while SW still falls at 9 to 10 V/ns,
@@ -62,15 +67,14 @@ Wire resistance is extracted in the analog configuration of the drawn core,
 where it costs 0.4 dB and 5 points of drain efficiency at tt and slow_hot
 (core bench at code 6, 12.30 dBm and 45.5% against 11.94 dBm and 40.8% at
 tt, from `make core CORNER=tt,slow_hot AT=code=6` without and with
-`CONFIG=signoff/flume_tank_core.toml`). A branch that lost as much
-would come near the 35% efficiency row at slow_hot. That run was not
-finished: with wire resistance the branch's vb trim alone had not ended after
-20 minutes of one core at tt, and the run was stopped. The drawn leaves add
-about 0.29 pF at SW (qsweep, below) against the plan's 0.1 pF. The lv clamp's gate sits above
-the lv rating against its bulk, and the driver's duty tops out 0.5% above
-50% at the fast corners (`make driver-duty CORNER=fast_hot`). These are open items of the same list. The
-real-number model, the logic's bench and flow, the planted faults and the
-datasheet are the next stage.
+`CONFIG=signoff/flume_tank_core.toml`). The branch with wire resistance was
+not run: its vb trim alone had not ended after 20 minutes of one core at tt.
+Other open items of the same list: the drawn leaves add about 0.29 pF at SW
+against the plan's 0.1 pF, the lv clamp's gate sits above the lv rating
+against its bulk, the driver's duty tops out 0.5% above 50% at the fast
+corners, the search at 35% duty keeps code 15 at its first decision because
+Von never falls below the target there, and the model's drain efficiency reads
+5 to 7 points high.
 
 ## Results
 
@@ -105,18 +109,42 @@ Other figures, each from the named run:
 | Drain efficiency at 35% duty (stretch) | 30% | 48.5% at tt, 39.0 to 51.9% over the corners | extracted | `make duty35 CORNER=<corner>` |
 | Drawn core output power, bench drives, code 5 | at least 11 dBm | 12.03 dBm at tt; 10.999, 11.48, 12.49 and 12.88 dBm at slow_hot, slow_cold, fast_hot and fast_cold, so missed at slow_hot | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
 | Area | none | pa_stack 50,345 um2, q_bank 52,006 um2 | drawn | `make check` |
+| Model against transistors, output power at code 5 | at most 1.0 dB | 0.32 dB at tt, 0.14 to 0.42 dB over the corners | model and extracted | `make model CORNER=<corner>` |
+| cal_sar's bench around the model | no failure | 0 of 70 cases, every search within one code of the model's crossing (all 70 at it), at most 182.8 ns | model and RTL | `make sar-bench` |
+| Unknown outputs after reset and through a search | none | 0 | RTL in Icarus | `make sar-reset` |
+| cal_sar through the OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.834 ns (slow), 0.074 ns (fast), 108 cells | gate level | `make sar-flow` |
+
+The model's own figures are those of the model bench and of
+`make model-code-sweep` and `make model-contours`: output power, efficiency
+and Von computed by model/flume_tank_model.sv from parameters of block runs.
+Every other figure of this page comes from transistors. The table gives the
+model bench at code 5, the model against one fixed-code transistor run of the
+whole analog branch, at the vb trimmed to 50% (sign-off run).
+
+| Figure at code 5 | tt | slow_hot | slow_cold | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| Model Pout (dBm) | 12.70 | 11.60 | 12.16 | 13.13 | 13.53 |
+| Transistor Pout (dBm) | 12.39 | 11.18 | 11.81 | 12.94 | 13.39 |
+| Error (dB), row at most 1.0 | 0.32 | 0.42 | 0.35 | 0.19 | 0.14 |
+| Model DE (%) | 50.7 | 47.0 | 50.4 | 50.1 | 52.9 |
+| Transistor DE (%) | 43.5 | 41.3 | 45.6 | 44.0 | 48.1 |
+| Model Von (mV) | +8 | +65 | -20 | +31 | -52 |
+| Transistor Von (mV) | +97 | +189 | +38 | +66 | -23 |
+
+The model's efficiency reads 5 to 7 points high, and its Von rises more
+slowly with the code than the transistors', so its crossing at tt sits at
+code 6 against their 4 (records of attempts, section 7.4).
 
 Power-added efficiency is (Pout - P_rf_in) over the total supply power. The
 driver draws 28 mW of it at tt, about half for the cascode gate's coupling
 charge.
 
 The sign-off run of CI runs both configurations whole, and its verdict is
-SIGNOFF OPEN: every failing item stands in `signoff/pending`. The last whole
-CI run on a clean clone took 48.7 minutes and 248 CPU minutes on this 8-core
-machine, against the plan's 30 minutes and 80 CPU minutes. It ran the core
-bench at code 6; the move to code 5, which no row of the models configuration
-reads, was then signed off in a clean clone with `make all` and `signoff run
-signoff/flume_tank_core.toml` (SIGNOFF OPEN, 4.2 minutes).
+SIGNOFF OPEN: every failing item stands in `signoff/pending`, and the four
+planted faults are caught. The last whole CI run on a clean clone (empty HOME,
+`.ci/run`) took 67.7 minutes and 334 CPU minutes on this 8-core machine, with
+recorded code sweeps running beside it for its first half, against the
+plan's 30 minutes and 80 CPU minutes.
 
 ## Commands
 
@@ -148,6 +176,17 @@ configuration, with wire resistance. `make crossings` runs the shortest bench
 of each block at the crossing corners of benches/crossings.toml, and `make
 attempt ATTEMPTS=... BENCH=...` reruns a recorded attempt from doc/attempts.
 
+The model and the logic have targets of their own. `make model CORNER=<corner>`
+runs the model bench, `make model-params` writes every corner's parameter file
+into tests/cases, `make model-code-sweep` compares the model's code sweep with
+the transistors' at tt (from the log of `make code-sweep DUTIES="50 35"`), and
+`make model-contours` draws the model's load contours. `make sar-bench`,
+`make sar-reset` and `make sar-flow` run cal_sar's bench, reset test and flow.
+The datasheet's curves come from recorded runs: `make sweep-data
+CORNER=<corner>` runs the code sweep at 50 and 35% and writes its table into
+doc/data, `make calibration-data` reads the branch run at tt that `make check`
+leaves, and `make plots` draws doc/plot_*.png with gnuplot.
+
 ## CPU time
 
 The table gives the time of one run of each bench. Runs that share the
@@ -156,7 +195,12 @@ the sign-off run.
 
 | Bench | Time | Run |
 | --- | --- | --- |
-| branch (vb trim and whole branch) | 17 to 36 min over the corners, 22.5 min at tt | sign-off run of CI, ten branch runs and the offset samples on 8 cores |
+| branch (vb trim and whole branch) | 27 to 39 min over the corners, 34 min at tt | sign-off run of CI, with duty35, the model benches and the offset samples on 8 cores |
+| model (block runs, vb trim, model and one fixed-code run) | 6 to 10 min a corner | sign-off run of CI |
+| model | about 5.5 min of one core a corner | `make model`, each corner alone |
+| sar_bench, 70 cases | 6.8 min | sign-off run of CI, two corners at once |
+| sar_reset | 1 s | sign-off run of CI |
+| sar_flow (synthesis to routing and two timing runs) | 1.8 min | sign-off run of CI, one thread |
 | branch | 12 to 20 min | `make branch`, each corner, five runs at once |
 | offset, 20 samples | 10.0 min of one core | `make offset CORNER=tt` |
 | code sweep at 50%, 16 codes | 12 to 15 min | `make code-sweep DUTIES=50`, each corner, extracted |
@@ -175,11 +219,13 @@ fingers, each a transistor of its own in the extracted netlist.
 | netlist/ | pa_core.spice (stack, bank and bank driver), pa_branch.spice (blocks, pad and logic), board.spice (board model) |
 | rtl/ | cal_sar.sv, the calibration search |
 | benches/ | plain ngspice decks: qsweep, core, code_step, offset, strobe_phase, driver_duty; crossings.toml for the crossing corners |
-| scripts/ | Tcl benches and measurements: branch, code_sweep, waves, branch_figures |
-| tests/ | tcltest tests of the measurements; cases/ holds their input tables |
+| model/ | flume_tank_model.sv, the real-number model, and model_points.sv, its Icarus driver |
+| scripts/ | Tcl benches and measurements: branch, code_sweep, model, model_sweep, sar_bench, waves, branch_figures, sweep_table and cal_trace (plot tables) |
+| tests/ | tcltest tests of the measurements; cases/ holds their inputs and the model's parameter files, logic/ the reset test and cal_sar's bench, faults/ the planted faults |
+| flow/ | cal_sar through the stock OpenROAD flow: run.sh, config.mk, the SDC and the flow's hooks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic Tcl scripts of the drawn leaves pa_stack and q_bank, resistor_marks.py (the resistors' marker layers that Magic leaves out of its GDS) and render.py (layout pictures) |
-| doc/ | design review, design notes, records of attempts, the attempts' patches and the layout pictures |
+| doc/ | datasheet, design review, design notes, records of attempts, the attempts' patches, the plot tables (data/) and their gnuplot scripts (plots/), and the pictures |
 
 The first version of each schematic was written out by a scratch script from
 a device list; those scripts are not part of the project, and the xschem files
@@ -188,8 +234,10 @@ are the sources that are edited from here on.
 ## Tools
 
 ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic 8.3 with the kit's
-device generators, Python with the KLayout module (`PYTHON_EXE`, default
-python3), Tcl 8.6 with tcllib, GNU make and `signoff`, with the IHP SG13G2 kit
-under `PDK_ROOT`. `.ci/run`
-installs the Debian packages it uses (tcl, tcllib, make, patch) and stops with
-an error if a tool of the machine image is missing.
+device generators, Python with the KLayout and PyYAML modules (`PYTHON_EXE`,
+default python3), Tcl 8.6 with tcllib, GNU make, the stock OpenROAD flow
+(ORFS at `FLOW_HOME`, default /opt/orfs/flow) with Yosys, OpenROAD and
+KLayout, and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
+installs the Debian packages it uses (tcl, tcllib, make, patch, time) and
+stops with an error if a tool of the machine image is missing. The plots need
+gnuplot from Debian's gnuplot-nox, which CI does not use.
