@@ -173,7 +173,7 @@ attempt:
 # corner and are kept in tests/cases, where the logic's bench reads them.
 # The code sweep compares the model with the transistors' sweep at tt, whose
 # log CODE_SWEEP_LOG is left by `make code-sweep DUTIES="50 35"`.
-MODEL_CORNERS  := tt slow_hot slow_cold fast_hot fast_cold
+MODEL_CORNERS  := $(CORNERS)
 MODEL_PARAMS   := tests/cases/model_tt.params
 CODE_SWEEP_LOG ?= build/signoff/flume_tank.sim.code_sweep/spec/code_sweep/tt/command.log
 comma := ,
@@ -199,8 +199,7 @@ model-code-sweep:
 	       echo; echo; \
 	   done; } > doc/data/model_code_sweep_tt.dat
 
-# gnuplot-nox draws the pictures; without it the data stay in build/model.
+# gnuplot comes from Debian's gnuplot-nox.
 model-contours:
 	tclsh scripts/model_sweep.tcl contours --params $(MODEL_PARAMS) --out build/model
-	@if command -v gnuplot > /dev/null; then gnuplot -e "data='build/model'" doc/plots/contours.gp; \
-	else echo "model-contours: gnuplot is not installed, so doc/model_contours_*.png are not redrawn"; fi
+	gnuplot -e "data='build/model'" doc/plots/contours.gp

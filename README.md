@@ -141,10 +141,10 @@ charge.
 
 The sign-off run of CI runs both configurations whole, and its verdict is
 SIGNOFF OPEN: every failing item stands in `signoff/pending`, and the four
-planted faults are caught. The last whole CI run on a clean clone (empty HOME,
-`.ci/run`) took 67.7 minutes and 334 CPU minutes on this 8-core machine, with
-recorded code sweeps running beside it for its first half, against the
-plan's 30 minutes and 80 CPU minutes.
+planted faults are caught. The last whole CI run on a clean clone (commit 3ad676c, empty HOME,
+`.ci/run`, nothing else running) exited 0 and took 54.7 minutes and
+287 CPU minutes on this 8-core machine, against the plan's 30 minutes and
+80 CPU minutes.
 
 ## Commands
 
@@ -195,12 +195,12 @@ the sign-off run.
 
 | Bench | Time | Run |
 | --- | --- | --- |
-| branch (vb trim and whole branch) | 27 to 39 min over the corners, 34 min at tt | sign-off run of CI, with duty35, the model benches and the offset samples on 8 cores |
-| model (block runs, vb trim, model and one fixed-code run) | 6 to 10 min a corner | sign-off run of CI |
+| branch (vb trim and whole branch) | 17 to 27 min over the corners, 22 min at tt | sign-off run of CI, with duty35, the model benches and the offset samples on 8 cores |
+| model (block runs, vb trim, model and one fixed-code run) | 4 to 6 min a corner | sign-off run of CI |
 | model | about 5.5 min of one core a corner | `make model`, each corner alone |
-| sar_bench, 70 cases | 6.8 min | sign-off run of CI, two corners at once |
+| sar_bench, 70 cases | 4.4 min | sign-off run of CI, two corners at once |
 | sar_reset | 1 s | sign-off run of CI |
-| sar_flow (synthesis to routing and two timing runs) | 1.8 min | sign-off run of CI, one thread |
+| sar_flow (synthesis to routing and two timing runs) | 1.0 min | sign-off run of CI, one thread |
 | branch | 12 to 20 min | `make branch`, each corner, five runs at once |
 | offset, 20 samples | 10.0 min of one core | `make offset CORNER=tt` |
 | code sweep at 50%, 16 codes | 12 to 15 min | `make code-sweep DUTIES=50`, each corner, extracted |
