@@ -218,11 +218,18 @@ proc model_deck::low_voltage_parameters {root corner reference} {
 }
 
 # ---------------------------------------------------------------- model in Icarus
-# The points bench is compiled once into the folder and run on a points file.
+# The points bench is compiled once into the folder, and again only when a
+# source is newer than the image, and run on a points file.
 proc model_deck::compile {root folder} {
     set image [file join $folder model_points.vvp]
-    exec iverilog -g2012 -o $image [file join $root model flume_tank_model.sv] \
-        [file join $root model model_points.sv]
+    set sources [list [file join $root model flume_tank_model.sv] [file join $root model model_points.sv]]
+    if {[file exists $image]} {
+        set newest [tcl::mathfunc::max {*}[lmap source $sources {file mtime $source}]]
+        if {[file mtime $image] > $newest} {
+            return $image
+        }
+    }
+    exec iverilog -g2012 -o $image {*}$sources
     return $image
 }
 
