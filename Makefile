@@ -21,7 +21,7 @@ LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 BENCHES := branch duty35 offset qsweep core branch-rf-late branch-rf-mid \
            branch-offset-high branch-offset-low code-sweep code-step driver-duty \
-           strobe-phase model
+           strobe-phase model sensor-reading
 
 .PHONY: all netlists layouts layout-png rtl test check signoff clean crossings attempt \
         sweep-data calibration-data plots model-params model-code-sweep model-contours \
@@ -87,6 +87,7 @@ check: all test signoff
 #   make code-sweep CORNER=fast_cold LFEED=2.4n XEXCESS=30 DUTIES="49.5 50 50.5" CODES="4 5 6"
 #   make core CORNER=slow_hot AT=code=0,1,2,3
 #   make code-sweep CORNER=tt DUTIES=50 SCHEMATIC=1
+#   make sensor-reading CORNER=slow_cold CODES="5 6 7"
 JOBS ?= 4
 
 $(BENCHES): all

@@ -45,7 +45,7 @@ Roffset  offset   0        1T
 * The tap then carries the full class E swing and a mean near vpa.
 * Until the first half-sine sw sits at the waveform's mean, and the first
 * window opens two windows later, so the tap has settled through rhigh
-* (about 16 ns). An unsettled first window decides wrongly whenever the
+* (about 2 ns). An unsettled first window decides wrongly whenever the
 * loaded ratio is off 1/4, and the search can never leave that half.
 Bsw      sw_src   0        V = centre + v(offset) + swing
 +                          * ((time - t_rise) - per*floor((time - t_rise)/per) < t_half)

@@ -48,8 +48,8 @@ The blocks are listed below.
      - schematic
      - Input buffer, current-starved duty stage set by vb, taper to the switch
        gate, a one-shot that bounds every on-time to 0.55 of the period, the
-       cascode gate's drive (cas_drive), the sampler's samp_n and the
-       comparator's strobe
+       cascode gate's drive (cas_drive), the sampler's samp_n, which falls
+       from a copy of the switch gate's rise, and the comparator's strobe
    * - pa_stack
      - drawn
      - lv switch 28 x 50 um, hv cascode 52 x 50 um, 29.7 pF coupling
@@ -65,7 +65,8 @@ The blocks are listed below.
    * - zvs_sensor
      - schematic
      - cap_cmim divider of about 1/4 with an rhigh path in the same ratio, and
-       identical samplers on the divider tap and on vref
+       identical two-stage samplers on the divider tap and on vref (31 fF
+       first stage, 51 fF hold capacitor)
    * - strongarm
      - schematic
      - PMOS-input StrongARM comparator, latch preset when decide rises, valid
@@ -138,9 +139,12 @@ The PA supply vpa reaches SW only through the feed coil of the board model.
 3 Operating conditions
 ======================
 
-Every figure of this datasheet is taken at one of the five corners below, with
-the RF carrier at 1.4 GHz and vcas at 1.5 V. The slow corners use the kit's
-worst-case resistors and capacitors, the fast corners its best-case ones.
+Every figure of this datasheet is taken at one of the corners below, with the
+RF carrier at 1.4 GHz and vcas at 1.5 V. The slow corners use the kit's
+worst-case resistors and capacitors and the fast corners its best-case ones.
+typical_hot takes typical devices and passives at the hot end of the
+temperature range and the low end of the core supply, a point inside the
+ranges that the other five corners do not cover.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +179,11 @@ worst-case resistors and capacitors, the fast corners its best-case ones.
      - 1.32
      - 1.05
      - -40
+   * - typical_hot
+     - typical
+     - 1.08
+     - 1.00
+     - 85
 
 RF must run for 20 ns before reset is released. With rf_in static at either
 level the driver holds the switch off.
@@ -183,15 +192,15 @@ level the driver holds the switch off.
 =========
 
 The table gives the branch at each corner, calibrated by its own search, from
-the branch bench of the sign-off run (``make check``; ``make branch
-CORNER=<corner>`` runs one corner). pa_stack and q_bank are simulated from
+the branch bench (``make branch CORNER=<corner>``, which the sign-off run of
+``make check`` also runs). pa_stack and q_bank are simulated from
 their layouts extracted with capacitance only, and the other blocks as
 schematic transistors, with cal_sar in Icarus through ngspice's d_cosim.
 Figures marked with an asterisk miss their limit and are listed in section 11.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 9 9 9 9 9
+   :widths: 28 16 9 9 9 9 9 11
 
    * - Figure (extracted, branch)
      - Limit
@@ -200,76 +209,95 @@ Figures marked with an asterisk miss their limit and are listed in section 11.
      - slow_cold
      - fast_hot
      - fast_cold
+     - typical_hot
    * - Output power (dBm)
      - at least 11
-     - 12.49
-     - 11.15
-     - 11.68
-     - 12.94
-     - 13.29
+     - 12.47
+     - 11.18
+     - 11.78
+     - 13.01
+     - 13.28
+     - 12.05
    * - Drain efficiency (%)
      - at least 35
-     - 45.7
-     - 40.4
-     - 45.7
-     - 44.8
-     - 49.3
+     - 45.6
+     - 39.6
+     - 44.9
+     - 44.2
+     - 49.1
+     - 41.3
    * - Von (mV)
      - magnitude at most 120
-     - +62
-     - +176*
-     - +186*
-     - +13
-     - +19
+     - +11
+     - +36
+     - -5
+     - -49
+     - -8
+     - -15
    * - Calibration time (ns)
      - at most 300
      - 181.4
-     - 182.3
-     - 174.4
-     - 181.3
+     - 200.2
+     - 181.6
+     - 197.8
      - 172.0
+     - 198.6
    * - Peak Vds, hv devices (V)
      - at most 3.3
-     - 3.04
-     - 2.53
-     - 2.70
-     - 3.22
-     - 3.42*
+     - 2.99
+     - 2.67
+     - 2.77
+     - 3.26
+     - 3.39*
+     - 2.86
    * - Peak Vds, lv switch (V)
      - at most 1.3
      - 0.65
      - 0.64
-     - 0.63
+     - 0.64
      - 0.68
      - 0.68
+     - 0.65
    * - Calibrated code
      - 4 to 11 at tt
      - 5
+     - 4
      - 5
+     - 4
      - 6
-     - 5
-     - 6
+     - 4
    * - Code margin
      - at least 1
      - 5
+     - 4
      - 5
+     - 4
      - 6
-     - 5
-     - 6
+     - 4
    * - Total supply power (mW)
      - at most 70 at tt
-     - 66.7
-     - 53.5
-     - 53.6
-     - 79.9
-     - 78.7
+     - 66.8
+     - 54.7
+     - 54.9
+     - 81.3
+     - 79.1
+     - 61.7
    * - PAE (%, stretch)
      - 40 at tt
-     - 26.6
-     - 24.3
+     - 26.4
+     - 24.0
      - 27.4
      - 24.6
-     - 27.1
+     - 26.9
+     - 26.0
+   * - Gate duty in the window (%)
+     - 50.0, trimmed
+     - 50.04
+     - 49.81
+     - 49.84
+     - 49.92
+     - 49.98
+     - 49.83
 
 The next table gives the figures of the other benches, each with its source
 and the bench of the sign-off run that made it.
@@ -285,7 +313,7 @@ and the bench of the sign-off run that made it.
      - Run
    * - q at code 0
      - at least 1.30
-     - 1.440
+     - 1.439
      - extracted
      - qsweep at tt
    * - q at code 15
@@ -295,13 +323,13 @@ and the bench of the sign-off run that made it.
      - qsweep at tt
    * - Csw at code 0
      - 0.1 pF kept for layout
-     - 2.596 pF against 2.310 pF on the schematic
+     - 2.602 pF against 2.315 pF on the schematic
      - extracted
      - qsweep at tt; the schematic's figure from ``make qsweep
        SCHEMATIC=1``
    * - Sensor and comparator offset, 20 samples at tt
      - at most 60 mV
-     - 18 of 20 within, worst +60.36 mV*
+     - 20 of 20 within, worst -44.8 mV
      - schematic
      - offset
    * - Drawn core output power, code 5, bench drives
@@ -312,7 +340,7 @@ and the bench of the sign-off run that made it.
      - core, drawn core's configuration
    * - Model against transistors, output power at code 5
      - at most 1.0 dB
-     - 0.14 to 0.42 dB over the corners (section 8)
+     - 0.14 to 0.43 dB over the corners (section 8)
      - model and extracted
      - model
    * - Logic bench failures
@@ -356,11 +384,11 @@ The sweeps are drawn from doc/data/code_sweep_<corner>.dat, written by
 ``make sweep-data CORNER=<corner>`` (the code sweep at 50% and 35% duty,
 transistors with the extracted core), and the model's curves from
 ``make model-code-sweep``. At 50% duty Von rises with the code through the
-target at every corner, with one crossing between codes 4 and 6, four or more
-codes below it and ten or more above it. Output power falls by about 0.1 dB
-a code, and efficiency rises towards the upper half of the bank. The table
-gives the code that a correct search keeps in the sweep, with its figures
-(records of attempts, section 7.1).
+target at every corner, with one crossing between codes 3 and 6, three or
+more codes below it and ten or more above it. Output power falls by about
+0.1 dB a code, and efficiency rises towards the upper half of the bank. The
+table gives the code that a correct search keeps in the sweep, the first code
+from 15 down whose Von is at or below the target, with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -373,40 +401,42 @@ gives the code that a correct search keeps in the sweep, with its figures
      - DE (%)
    * - tt
      - 4
-     - -14
-     - +97
-     - 12.49
-     - 43.0
+     - -18
+     - +94
+     - 12.48
+     - 43.1
    * - slow_hot
-     - 4
-     - +73
-     - +189
-     - 11.28
-     - 40.5
+     - 3
+     - -14
+     - +80
+     - 11.36
+     - 39.8
    * - slow_cold
      - 5
-     - +38
-     - +183
-     - 11.81
-     - 45.6
+     - +40
+     - +182
+     - 11.79
+     - 45.7
    * - fast_hot
      - 5
-     - +66
+     - +65
      - +166
      - 12.94
-     - 44.0
+     - 43.9
    * - fast_cold
      - 5
      - -23
-     - +78
-     - 13.39
-     - 48.1
+     - +75
+     - 13.38
+     - 48.0
 
-The branch's own search (section 4) keeps one code more at every corner but
-fast_hot, where it keeps the same code, because it reads Von through the
-sensor, whose reading lies below SW's there. q runs from 1.440 at code 0 to 1.019 at
-code 15 at tt (qsweep, extracted), which covers the specification's range of
-1.05 to 1.3.
+The sweep runs each code for 24 ns with vb from the driver's short trim, so
+its duty has not settled, and the branch reads Von through the sensor. The
+branch's own search (section 4) keeps a code within one of the sweep's at
+every corner: one more at tt, slow_hot and fast_cold, the same at slow_cold
+and one less at fast_hot. q runs from 1.439 at code 0 to 1.019 at code 15 at
+tt (qsweep, extracted), which covers the specification's range of 1.05 to
+1.3.
 
 6 Calibration
 =============
@@ -428,22 +458,28 @@ decision.
 .. image:: plot_calibration.png
 
 The trace is Von at each turn-on and the code during the search at tt (branch
-bench of the sign-off run, reset release at 50 ns), written by
-``make calibration-data`` from that run and drawn by ``make plots``. The code
+bench, reset release at 30 ns), written by scripts/cal_trace.tcl from that
+run (``make calibration-data`` does the same from the run that ``make check``
+leaves) and drawn by ``make plots``. The code
 steps from 15 down to 4, comes back to 5 and settles there, 181 ns after reset
 release.
 
 7 Duty modes
 ============
 
-The driver's duty at the switch gate is set by vb, which the benches trim to
-50.0% (tolerance 0.1% on the trim) on the driver with the core as its load.
-At 50% duty with pol low, Von rises with the code, and the search keeps the
-first code whose Von is at or below the target. At 35% duty the bank is
-searched again with pol high.
-
+The driver's duty at the switch gate is set by vb, which the branch bench
+trims to 50.0% within 0.1 point. The duty keeps moving by about one point
+for tens of ns after RF starts, so the trim reads it once it has settled. A
+9 ns run of the driver on the core gives a first guess, and vb is then
+brought to 50.0% on the duty over the last 8 ns of a 60 ns run of the analog
+branch (driver, core, sensor and comparator) at code 6. The bench prints the
+duty that the gate then has in its measuring window. At 50% duty with pol
+low, Von rises with the code, and the search keeps the first code whose Von
+is at or below the target. At 35% duty the bank is searched again with pol
+high.
 The table gives the branch at 35% duty with pol high, searched again from
-reset (duty35 bench of the sign-off run, extracted).
+reset (``make duty35 CORNER=<corner>``, the duty35 bench that the sign-off run
+also runs, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -454,19 +490,23 @@ reset (duty35 bench of the sign-off run, extracted).
      - slow_cold
      - fast_hot
      - fast_cold
+     - typical_hot
    * - Output power (dBm)
-     - 10.84
-     - 8.17
-     - 8.56
-     - 11.68
-     - 12.16
+     - 10.81
+     - 8.05
+     - 8.42
+     - 11.65
+     - 12.13
+     - 10.05
    * - Drain efficiency (%, stretch 30)
-     - 48.5
-     - 39.0
-     - 43.1
-     - 47.6
-     - 51.9
+     - 48.3
+     - 38.5
+     - 42.5
+     - 47.3
+     - 51.7
+     - 43.8
    * - Code
+     - 15
      - 15
      - 15
      - 15
@@ -478,15 +518,17 @@ reset (duty35 bench of the sign-off run, extracted).
      - 1
      - 1
      - 1
-   * - Duty at the gate (%)
-     - 34.97
-     - 34.98
-     - 35.10
-     - 34.99
-     - 35.01
+     - 1
+   * - Duty at the gate in the window (%)
+     - 35.14
+     - 34.82
+     - 34.78
+     - 35.17
+     - 35.16
+     - 34.92
 
 At 35% duty Von does not fall below the target at any code. It has a minimum
-near the middle of the bank (168 mV at code 10 at tt and 361 mV at code 9 at
+near the middle of the bank (172 mV at code 10 at tt and 367 mV at code 9 at
 slow_hot, ``make sweep-data``), so with pol high the first decision keeps code
 15 and the search ends there with at_limit high. At 35% duty drain efficiency
 is highest at code 15 at every corner, so the search's result is also the
@@ -533,9 +575,10 @@ listed below, and writes them to a parameter file.
 
 The bench then runs the model and one transistor run of the whole analog
 branch (driver, core, sensor, comparator and board model, extracted leaves) at
-code 5 and the trimmed duty, and compares output power. Code 5 is the branch's
-result at tt, slow_hot and fast_hot and one below it at the cold corners. The
-table gives the comparison at every corner (model bench of the sign-off run).
+code 5 and the duty of its vb trim, and compares output power. Code 5 is the
+branch's result at tt and slow_cold and one above or below it at the other
+corners. The table gives the comparison at every corner (``make model
+CORNER=<corner>``, the model bench that the sign-off run also runs).
 
 .. list-table::
    :header-rows: 1
@@ -546,56 +589,64 @@ table gives the comparison at every corner (model bench of the sign-off run).
      - slow_cold
      - fast_hot
      - fast_cold
+     - typical_hot
    * - Model Pout (dBm)
      - 12.70
-     - 11.60
+     - 11.61
      - 12.16
-     - 13.13
-     - 13.53
+     - 13.12
+     - 13.52
+     - 12.31
    * - Transistor Pout (dBm)
-     - 12.39
-     - 11.18
-     - 11.81
+     - 12.38
+     - 11.17
+     - 11.79
      - 12.94
-     - 13.39
+     - 13.38
+     - 11.90
    * - Error (dB, row at most 1.0)
      - 0.32
-     - 0.42
-     - 0.35
+     - 0.43
+     - 0.37
      - 0.19
      - 0.14
+     - 0.41
    * - Model DE (%)
-     - 50.7
-     - 47.0
-     - 50.4
-     - 50.1
-     - 52.9
+     - 50.5
+     - 46.9
+     - 50.3
+     - 50.0
+     - 52.7
+     - 48.1
    * - Transistor DE (%)
      - 43.5
-     - 41.3
-     - 45.6
-     - 44.0
-     - 48.1
+     - 41.4
+     - 45.7
+     - 43.9
+     - 48.0
+     - 40.4
    * - Model Von (mV)
-     - +8
+     - +10
      - +65
      - -20
-     - +31
-     - -52
+     - +35
+     - -48
+     - +62
    * - Transistor Von (mV)
-     - +97
-     - +189
-     - +38
-     - +66
+     - +94
+     - +197
+     - +40
+     - +65
      - -23
+     - +133
 
 The model meets the agreement row (1 dB) with output power reading 0.1 to
-0.4 dB high. Its drain efficiency reads 5 to 7 points high, and its Von rises
+0.4 dB high. Its drain efficiency reads 5 to 8 points high, and its Von rises
 by about 50 mV a code against 140 mV in the transistors, so its crossing of
 the target sits two codes above theirs at tt (code 6 against 4 in the code
 sweep). Both are listed as open in section 11. Over the whole code sweep at tt
 the model's output power lies within 0.50 dB of the transistors' at 50% duty
-and 0.46 dB at 35% (``make model-code-sweep``).
+and 0.47 dB at 35% (``make model-code-sweep``).
 
 The contours below are the model's output power and efficiency at tt against
 the load resistance and the excess reactance of the series filter, for codes
@@ -662,20 +713,21 @@ each round (design review, sections 2 to 6).
      - Open after the latest runs
    * - First review of the plan
      - R1 to R9, three blockers
-     - R5 and R6 (sensor offset, strobe and sampler timing at the slow
+     - R6 (samp_n 14 to 17 ps after the gate's crossing at the slow
        corners)
    * - Second review of the plan
      - S1 to S3
-     - S3 (the offset term of the Von budget)
+     - S3 (the offset bench's worst samples not run again in the branch on
+       the current sensor)
    * - First cut
      - F1 and F2, both blockers
-     - F2 (sensor offset)
+     - none
    * - Review of the second version
      - V1 to V9, three blockers
      - V1 (peak Vds at fast_cold), V2 (untrimmed on-time when rf_in stops
        high), V4 (CPU time of the branch)
    * - Drawn core
-     - L1, and R1 to R3, V1 and S3 rerun
+     - L1 and L2, and R1 to R3, V1 and S3 rerun
      - R2 (slow_hot output power with wire resistance), L1 (the branch not
        run with wire resistance), V1
 
@@ -693,21 +745,12 @@ of attempts), and stand in the pending list that CI prints.
      - Limit
      - Best figure (run)
      - Cause
-   * - Von at the calibrated code
-     - at most 120 mV
-     - +176 and +186 mV at slow_hot and slow_cold (branch, extracted)
-     - The samplers open 46 to 49 ps after the gate's crossing while SW still
-       falls at 9 to 10 V/ns, so the sensor reads Von low and the search
-       stops one code early
    * - Peak Vds, hv devices
      - at most 3.3 V
-     - 3.42 V at fast_cold (branch, extracted)
+     - 3.39 V at fast_cold (branch, extracted)
      - The first turn-offs after rf_in restarts from a 3 ns stop at the
-       calibrated code; the steady peak there is 3.16 V
-   * - Sensor and comparator offset
-     - at most 60 mV in 20 samples
-     - 18 of 20 within, worst +60.36 mV (offset, schematic)
-     - Mismatch of the latch devices of the StrongARM
+       calibrated code 6; the steady peak at code 6 is 3.07 V (records of
+       attempts, section 6.2)
    * - Drawn core output power
      - at least 11 dBm
      - 10.999 dBm at slow_hot at code 5 (core, extracted with wire
@@ -716,7 +759,8 @@ of attempts), and stand in the pending list that CI prints.
 
 The open items of the same list are the capacitance that the layout adds at
 SW (286 fF against the plan's 0.1 pF), the driver's duty ceiling at the fast
-corners (50.47% at fast_hot), the branch not run with wire resistance, the lv
-clamp's gate above the lv rating against its bulk, the on-time when rf_in stops
-high with vb left untrimmed, the sampler's skew at the slow corners and the CPU
-time of the branch bench and of CI.
+corners, the branch not run with wire resistance, the lv clamp's gate above
+the lv rating against its bulk, the on-time when rf_in stops high with vb
+left untrimmed, samp_n's lag behind the gate's crossing at the slow corners,
+the search at 35% duty, which keeps code 15 at once, and the CPU time of the
+branch bench and of CI.

@@ -303,17 +303,44 @@ first taper stage, fell in about 100 ps, so the samplers kept following the
 tap for about 50 ps and the 197 fF first stage lagged the tap by a further
 25 ps. samp_n now comes from an n-heavy inverter on the gate node with a sharp
 fall, and the reading is within about 10 mV at tt. At the slow corners the
-same inverter is 20 ps slower relative to the gate, and the reading is low
-by 130 mV or more. This stays open.
+same inverter was 20 ps slower relative to the gate, and the reading was low
+by 130 mV or more (section 3.12 replaces this samp_n).
 
 3.11 Offset bench decided before the tap settled
 ------------------------------------------------
 The offset deck's first window came 5.7 ns after sw started to swing, while the
-tap settles through rhigh in about 16 ns, and a successive search never leaves
+tap then settled through rhigh in about 16 ns, and a successive search never leaves
 the half that a wrong first decision picks. Its search steps were 200 ps
 current pulses integrated with 50 ps time steps and came out 3 to 6% off. sw
 now sits at the waveform's mean before the first half-sine, the first window
 opens two windows later, and each step is a 3 ns ramp.
+
+3.12 Sensor read Von low once the duty had settled
+--------------------------------------------------
+With vb trimmed on the settled duty (section 4.8) the search kept code 6 with
+Von at +133 mV at tt and +168 mV at typical_hot (branch). At a fixed code the
+held reading fell by about 300 mV at SW over 60 ns while Von stayed near
++160 mV (scratch runs of pa_analog at code 6, tt). The 197 fF first stage
+could not follow the tap through its swing, because the sampler is weak near
+mid-rail and samp_n rose slowly at turn-off, and in every cycle it took charge
+from the tap and gave it back at other levels. The rhigh path holds the tap's
+mean at vpa/4 with a time constant near 16 ns, so the uneven load drew the
+tap's turn-on level down by some 60 mV. samp_n also fell 30 ps after the
+gate's crossing at tt and 46 to 49 ps at the slow corners, while SW still fell
+at 10 V/ns.
+
+C1 is now 31 fF, small beside the tap's 430 fF, and the divider's rhigh units
+are a tenth of their value at the same area, so the tap's mean settles in
+about 1.6 ns after a code step and its ratio spread is unchanged. With the
+small C1 the 152 fF C2 followed a code step so slowly that the decision read
+the code before and the search kept one to two codes low (scratch runs), so
+C2 is now 51 fF. samp_n falls through an inverter whose 2 um pMOS barely
+fights its pull-down, driven by gate_copy, an inverter on t2 whose rise
+follows the switch gate's, and t1 raises it at turn-off, so samp_n now falls
+3 to 17 ps after the gate's crossing over the corners (branch). CBOT is
+trimmed on the offset bench at tt. The search then keeps a code with Von
+between -49 and +36 mV at every corner and typical_hot, and the offset bench
+stays within 45 mV in all 20 samples (records of attempts, section 8).
 
 4 Benches and logic
 ===================
@@ -376,6 +403,18 @@ core the ceiling fell to 51.6% at tt and 50.5% at fast_hot (driver_duty), and
 the trim at tt ended after sixteen runs at 49.86%. A bisection step is now
 taken whenever two steps have not halved the bracket (test trim-knee), and the
 trim allows twenty runs. On the extracted core it used 10 to 16 (branch).
+
+4.8 vb trim read an unsettled duty
+----------------------------------
+The trim read the duty from 4 to 9 ns of a 9 ns run of the driver on the core,
+while the duty kept moving by about one point with a time constant near
+15 ns (49.38% over 5 to 10 ns and 49.99% over 70 to 75 ns at tt, code 6, vb
+0.608 V, scratch run of pa_analog). The branch therefore ran near 51% in its
+measuring window, where Von at code 6 is some 60 mV higher than at 50%, and
+the search kept code 5. The bench now takes the short run's vb as a first
+guess and trims vb on the duty over the last 8 ns of a 60 ns run of the analog
+branch at code 6, within 0.1 point, which costs four to six such runs. The
+branch prints the duty of its own measuring window.
 
 5 Calibration search
 ====================

@@ -404,6 +404,13 @@ runs.
        against 12.26 dBm and 45.9% with capacitance only; the core
        configuration now extracts both leaves with wire resistance. Open at
        slow_hot (records of attempts, section 6.4)
+   * - L2
+     - Trim on the unsettled duty ran the branch near 51%, hiding low Von
+       readings
+     - major
+     - Settled trim, 31 fF first stage, samp_n from a gate copy
+     - branch: Von within 120 mV at every corner (records of attempts,
+       section 8)
 
 7 Runs of the model and the logic
 =================================

@@ -13,7 +13,12 @@ cut, whose attempt runs were made on scratch copies of the named decks; those
 copies are not part of the repository, so their commands cannot be rerun from
 it, and their figures are from the schematic at tt (27 C, vdd 1.2 V, vpa 1.0 V,
 vcas 1.5 V). From section 2.4 on, each attempt is a patch in doc/attempts or
-the committed design, and the command given reruns it.
+the committed design, and the command given reruns it. Sections 2.4 to 7 were
+run on the sensor and driver of that time, whose vb trim read the duty of a
+9 ns run of the driver alone. The patch sensor-before-repair restores that
+sensor and driver (add it first to the ATTEMPTS of those commands), but the
+bench now trims vb on the settled duty (section 8), so its figures differ from
+the ones recorded there.
 
 1 Switch-node voltage at turn-on, first cut
 ===========================================
@@ -256,8 +261,8 @@ sensor's reading at turn-on decides it. The table gives the branch runs.
        pull-up turned on by a 48 um nMOS
      - tt: Von +150 to +180 mV at codes 0 to 5 with no crossing; the search
        ends at code 2 with Von +163 mV
-     - ``make attempt ATTEMPTS="cas-pullup-48u samp-from-taper" BENCH=branch
-       CORNER=tt``
+     - ``make attempt ATTEMPTS="sensor-before-repair cas-pullup-48u
+       samp-from-taper" BENCH=branch CORNER=tt``
    * - 2
      - As 1 with a 16 um pull-up nMOS, so that the cascode gate rises after
        the switch conducts
@@ -265,23 +270,25 @@ sensor's reading at turn-on decides it. The table gives the branch runs.
        search decided), but the samplers follow SW about 50 ps past turn-on
        and read it 100 mV or more high, so the search runs down to code 1
        and done comes after the measuring window
-     - ``make attempt ATTEMPTS="cas-pullup-16u samp-from-taper" BENCH=branch
-       CORNER=tt``
+     - ``make attempt ATTEMPTS="sensor-before-repair cas-pullup-16u
+       samp-from-taper" BENCH=branch CORNER=tt``
    * - 3
      - samp_n from an n-heavy inverter on the gate node itself, with a sharp
        fall; 16 um pull-up nMOS
      - tt +50 mV at code 6, fast_hot -10 mV, fast_cold +84 mV: met.
        slow_hot +203 mV and slow_cold +334 mV: unmet, and slow_hot gives only
        10.68 dBm
-     - ``make attempt ATTEMPTS=cas-pullup-16u BENCH=branch CORNER=<corner>``
+     - ``make attempt ATTEMPTS="sensor-before-repair cas-pullup-16u"
+       BENCH=branch CORNER=<corner>``
    * - 4
-     - As 3 with a 24 um pull-up nMOS (committed)
+     - As 3 with a 24 um pull-up nMOS (the design until section 8)
      - tt +22 mV (code 6), fast_hot +14 mV (code 6), fast_cold -40 mV (code
        6): met. slow_hot +170 mV (code 6) and slow_cold +294 mV (code 8):
        unmet
-     - ``make branch CORNER=<corner>``
+     - ``make attempt ATTEMPTS=sensor-before-repair BENCH=branch
+       CORNER=<corner>``
 
-The row stays unmet at slow_hot and slow_cold. Analysis: near the crossing SW
+The row stayed unmet at slow_hot and slow_cold until section 8. Analysis: near the crossing SW
 still falls at 8 to 10 V/ns when the gate crosses vdd/2, so each picosecond of
 difference between the sampler's opening and the gate's crossing is 8 to 10 mV
 at SW. samp_n falls 32 ps after the gate's crossing at tt, 20 ps at the fast
@@ -780,3 +787,128 @@ tt over load resistances of 10 to 60 ohm and excess reactances of -30 to
 At 50% duty the output power peak moves from about 15 + j5 ohm at code 0 to
 10 + j5 ohm at code 15, and the efficiency contours turn towards higher excess
 reactance as the code rises.
+
+8 Switch-node voltage at turn-on with the settled trim
+======================================================
+
+The branch bench now trims vb on the settled duty of the analog branch
+(datasheet, section 7; design notes, section 4.8), and the branch rows are
+also held at typical_hot (typical devices, 85 C, vdd 1.08 V, vpa 1.0 V).
+Section 8.1 gives the sensor and driver of sections 3 to 7 on that bench,
+section 8.2 the analysis of the sensor's reading and section 8.3 the
+attempts that mend it. Every run here is on the extracted core.
+
+8.1 Previous sensor with the settled trim
+-----------------------------------------
+
+The table gives the branch with the sensor and driver of sections 3 to 7
+(``make attempt ATTEMPTS=sensor-before-repair BENCH=branch
+CORNER=tt,typical_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Von (mV)
+     - Duty in the window (%)
+     - Output power (dBm), DE (%)
+   * - tt
+     - 6
+     - +132.7
+     - 50.11
+     - 12.37, 46.2
+   * - typical_hot
+     - 6
+     - +168.0
+     - 49.91
+     - 11.89, 42.4
+
+Both miss the 120 mV row. The search kept code 6 because the sensor read its
+Von at or below the +75 mV target.
+
+8.2 Analysis of the sensor's reading
+------------------------------------
+
+These runs were made with scratch copies of the netlists and scratch scripts
+that are not in the repository. Fixed-code runs of pa_analog at code 6 gave
+the reading (the held difference referred to SW, plus the target) against Von
+of the same run. With the previous sensor the reading fell by about 300 mV
+over 60 ns at tt while Von stayed near +160 mV, and after 30 ns it lay 100 to
+400 mV below Von over the corners. Without the samplers the tap stayed within
+20 mV of SW/4 at turn-on, so the first stage's load, not the divider, moved
+the tap (design notes, section 3.12). The table gives the reading minus Von at
+code 6 after 25 ns for the variants that were run on the way, at three
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - fast_hot (mV)
+     - tt (mV)
+     - slow_cold (mV)
+   * - 31 fF first stage, divider units at a tenth, samp_n as before
+     - -33
+     - -111
+     - -227
+   * - As above, samp_n from an n-heavy inverter on gate_copy
+     - +22
+     - -50
+     - -165
+   * - As above, the inverter's pMOS 2 um and t1 raising samp_n
+     - +60
+     - +7
+     - -80
+
+The last variant in the branch (152 fF C2, divider units 2 x 6.72 um) kept
+codes 4, 2 and 4 at tt, slow_hot and slow_cold with Von at -82, -59 and
+-110 mV: the slow C2 still held the code before when the search decided, so
+its readings ran high. With C2 at 51 fF the reading at the decision after a
+step from code 6 to 5 lay +52, +12 and -51 mV from the settled Von at
+fast_hot, tt and slow_cold. The committed bench ``make sensor-reading
+CORNER=<corner> CODES="..."`` measures that reading.
+
+8.3 Attempts
+------------
+
+The table gives the attempts that ran on the committed benches: the branch at
+every corner and the offset bench at tt (20 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Branch: code and Von (mV)
+     - Offset bench
+     - Run (ATTEMPTS)
+   * - 1
+     - 31 fF first stage with two sampler instances a side, 51 fF C2,
+       divider units at a tenth with the same area, CBOT 13.4 um, samp_n from
+       gate_copy
+     - tt 4, -74.8; slow_hot 4, +36.6; slow_cold 5, -5.1; fast_hot 4,
+       -48.7; typical_hot 4, -14.7; fast_cold stopped at the 50 minute limit
+     - 18 of 20 within 60 mV, worst -108.1 mV
+     - ``sensor-two-switches``
+   * - 2
+     - As 1 with four sampler instances a side, CBOT 13.55 um
+     - not run
+     - 6 of 20 within, worst -107.4 mV
+     - ``sensor-cbot-13u55``
+   * - 3
+     - As 2 with CBOT 12.6 um, trimmed on the offset bench (committed)
+     - tt 5, +11.3; slow_hot 4, +36.0; slow_cold 5, -5.3; fast_hot 4,
+       -48.9; fast_cold 6, -7.7; typical_hot 4, -14.7
+     - 20 of 20 within, worst -44.8 mV
+     - committed (``make branch CORNER=<corner>``, ``make offset
+       CORNER=tt``)
+
+The Von row now holds at every corner and at typical_hot, and the offset row
+holds in all 20 samples. The offset bench's figure is a signed shift of the
+trip point at SW, so a sensor that reads high gives a negative offset. With
+four sampler instances the offset's spread over the samples is that of the
+earlier sensor, and CBOT sets its centre (1 fF moves it by about 1.7 mV).
+The peak Vds on the hv cascode at fast_cold is 3.39 V at 254.4 ns, at the
+first turn-offs after rf_in restarts from its 3 ns stop at code 6, against
+3.42 V before (section 4).

@@ -44,12 +44,27 @@ set rf_stops [list $window_stop rise [expr {$window_stop + 3e-9}] both [expr {$w
 set rf_start [expr {$release + $rf_offset}]
 
 # ---------------------------------------------------------------- vb trim
-proc trim_duty {vb} {
+# A short run of the driver on the core gives the first guess. The duty keeps
+# moving for tens of ns, so vb is then trimmed on the settled duty of the
+# analog branch, whose runs are kept by vb.
+proc fast_duty {vb} {
     global root corner
     return [branch_deck::gate_duty $root $corner $vb]
 }
 
-set trim [branch_figures::trim trim_duty [expr {$option(duty) / 100.0}] 0.0 $vdd 0.001 20]
+set settled_runs {}
+proc settled_duty {vb} {
+    global root corner settled_runs
+    if {![dict exists $settled_runs $vb]} {
+        dict set settled_runs $vb [branch_deck::settled_duty $root $corner $vb]
+    }
+    return [dict get $settled_runs $vb]
+}
+
+set target [expr {$option(duty) / 100.0}]
+set guess [branch_figures::trim fast_duty $target 0.0 $vdd 0.002 20]
+lassign [branch_figures::bracket settled_duty $target [dict get $guess vb] 0.015 0.0 $vdd] low high
+set trim [branch_figures::trim settled_duty $target $low $high 0.001 12]
 set vb [dict get $trim vb]
 
 # ---------------------------------------------------------------- whole run
@@ -65,9 +80,12 @@ set settings [dict create prefix $prefix vdd $vdd vpa [dict get $corner vpa] \
     vcas [dict get $corner vcas] vb $vb reset_release $release \
     window_start $window_start window_stop $window_stop]
 set figures [branch_figures::measure $table $settings]
-dict set figures duty_pct   [expr {100.0 * [dict get $trim duty]}]
-dict set figures vb_trim_v  $vb
-dict set figures trim_runs  [dict get $trim steps]
+dict set figures duty_pct [expr {100.0 * [waves::duty [waves::column $table time] \
+    [waves::column $table [branch_figures::node $prefix gate]] [expr {$vdd / 2.0}] $window_start $window_stop]}]
+dict set figures trim_duty_pct    [expr {100.0 * [dict get $trim duty]}]
+dict set figures vb_trim_v        $vb
+dict set figures guess_runs       [dict get $guess steps]
+dict set figures settled_runs     [dict size $settled_runs]
 
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]

@@ -11,6 +11,10 @@ namespace eval branch_deck {
     # Von target at the switch node, and vref, the same through the 1/4 divider
     variable von_target    0.075
     variable vref_level    [expr {0.075 / 4}]
+    # The settled vb trim: code, run length and the window of its duty
+    variable settle_code   6
+    variable settle_stop   60e-9
+    variable settle_window 8e-9
 }
 
 # Settings of the corner that signoff runs, from its environment.
@@ -68,14 +72,17 @@ proc branch_deck::rf_source {vdd start stop_time stops} {
 # A deck of the whole branch (code from the search) or of pa_analog with a
 # fixed code. options: vb polarity rf (the rf_source line) stop save, code for
 # a fixed run, board, a dict of board model values that replace the defaults
-# (lfeed, xexcess), and offset, a comparator offset in volts at SW that moves
-# vref by a quarter of it.
+# (lfeed, xexcess), offset, a comparator offset in volts at SW that moves
+# vref by a quarter of it, and for a fixed run step {code time}, a code that
+# replaces the first at that time, with decide high over the second half of
+# the clock that follows, as in a search.
 proc branch_deck::deck {root corner kind options} {
     variable clk_period
     variable reset_release
     variable edge
     variable vref_level
     set offset 0.0
+    set step {}
     dict with options {}
     set save [lsort -unique $save]
     set vref [expr {$vref_level + $offset / 4.0}]
@@ -113,12 +120,24 @@ proc branch_deck::deck {root corner kind options} {
     } else {
         foreach bit {3 2 1 0} {
             set high [expr {($code >> $bit) & 1}]
-            lappend lines "vcode$bit code${bit}_source 0 [expr {$high ? "{vdd}" : 0}]" \
-                "rcode$bit code${bit}_source code$bit 50"
+            set level [expr {$high ? "{vdd}" : 0}]
+            if {$step ne ""} {
+                lassign $step next time
+                set next_level [expr {(($next >> $bit) & 1) ? "{vdd}" : 0}]
+                set level "pwl(0 $level $time $level [expr {$time + $edge}] $next_level)"
+            }
+            lappend lines "vcode$bit code${bit}_source 0 $level" "rcode$bit code${bit}_source code$bit 50"
         }
     }
+    set decide 0
+    if {$step ne ""} {
+        set time [lindex $step 1]
+        set rise [expr {$time + $clk_period / 2}]
+        set fall [expr {$time + $clk_period}]
+        set decide "pwl(0 0 $rise 0 [expr {$rise + $edge}] {vdd} $fall {vdd} [expr {$fall + $edge}] 0)"
+    }
     if {$kind eq "fixed"} {
-        lappend lines "vdecide decide_source 0 0" "rdecide decide_source decide 50" \
+        lappend lines "vdecide decide_source 0 $decide" "rdecide decide_source decide 50" \
             "xana rf_in vb vcas vref pol code3 code2 code1 code0 decide cmp valid sw vdd 0 pa_analog"
     }
 
@@ -150,9 +169,22 @@ proc branch_deck::fixed_run {root corner name vb code stop save {extra {}} {kind
 }
 
 # Duty at the switch gate with the core as its load, code 1000 and no search,
-# over the last 5 ns of a 9 ns run.
+# over the last 5 ns of a 9 ns run. It reads about one point below the settled
+# duty at tt, so it serves only as the first guess of the trim.
 proc branch_deck::gate_duty {root corner vb {board {}}} {
     set table [fixed_run $root $corner trim $vb 8 9e-9 {v(gate)} [dict create board $board] driver]
     return [waves::duty [waves::column $table time] [waves::column $table v(gate)] \
         [expr {[dict get $corner vdd] / 2}] 4e-9 9e-9]
+}
+
+# Settled duty at the switch gate of pa_analog (driver, core, sensor and
+# comparator) at a fixed code, over the last cycles of a 60 ns run. The duty
+# still moves by about 0.6 point after 10 ns, with a time constant near 15 ns.
+proc branch_deck::settled_duty {root corner vb} {
+    variable settle_code
+    variable settle_stop
+    variable settle_window
+    set table [fixed_run $root $corner settle $vb $settle_code $settle_stop {v(xana.gate)}]
+    return [waves::duty [waves::column $table time] [waves::column $table v(xana.gate)] \
+        [expr {[dict get $corner vdd] / 2}] [expr {$settle_stop - $settle_window}] $settle_stop]
 }

@@ -112,6 +112,33 @@ proc branch_figures::trim {duty_of target low high tolerance max_steps} {
     return [dict create vb $best_vb duty $best_duty steps $steps]
 }
 
+# Ends of vb, width on each side of a guess, whose duties lie on either side of
+# the target. While both lie on one side, the bracket moves past the end nearer
+# the target and doubles its width, within low_limit and high_limit. duty_of is
+# called again on ends it has seen, so it should keep its results.
+proc branch_figures::bracket {duty_of target guess width low_limit high_limit} {
+    set low [expr {max($low_limit, $guess - $width)}]
+    set high [expr {min($high_limit, $guess + $width)}]
+    while 1 {
+        set error_low [expr {[uplevel #0 [list $duty_of $low]] - $target}]
+        set error_high [expr {[uplevel #0 [list $duty_of $high]] - $target}]
+        if {$error_low * $error_high <= 0} {
+            return [list $low $high]
+        }
+        if {$low <= $low_limit && $high >= $high_limit} {
+            error "bracket: duty stays on one side of $target over vb $low to $high"
+        }
+        set width [expr {2.0 * $width}]
+        if {abs($error_low) < abs($error_high)} {
+            set high $low
+            set low [expr {max($low_limit, $low - $width)}]
+        } else {
+            set low $high
+            set high [expr {min($high_limit, $high + $width)}]
+        }
+    }
+}
+
 # ---------------------------------------------------------------- steady state
 
 proc branch_figures::mean {values} {
@@ -329,6 +356,35 @@ proc branch_figures::calibration {table settings von_final} {
         code          $code \
         code_margin   [expr {min($code, 15 - $code)}] \
         at_limit      [expr {$at_limit > $level}]]
+}
+
+# The comparator's reading of Von at a decision: the held difference between
+# the divider's sample and vref's, referred to SW through the divider, plus
+# the target, just after hold freezes it, against Von settled later at the
+# same code. settings: prefix vdd decide_start settle_start settle_stop target
+# ratio.
+proc branch_figures::decision_reading {table settings} {
+    dict with settings {}
+    set level [expr {$vdd / 2.0}]
+    set times [waves::column $table time]
+    set freeze [first_after [waves::crossings $times [waves::column $table [node $prefix hold]] $level rise] \
+        $decide_start]
+    set when [expr {$freeze + 200e-12}]
+    set held [expr {[waves::value_at $times [waves::column $table [node $prefix hold_sw]] $when] -
+        [waves::value_at $times [waves::column $table [node $prefix hold_ref]] $when]}]
+    set reading [expr {$held / $ratio + $target}]
+    set turn_ons [inside [waves::crossings $times [waves::column $table [node $prefix gate]] $level rise] \
+        $settle_start $settle_stop]
+    if {[llength $turn_ons] < 4} {
+        error "branch_figures: only [llength $turn_ons] turn-ons in the settled window"
+    }
+    set sw [waves::column $table v(sw)]
+    set von [mean [lmap time $turn_ons {waves::value_at $times $sw $time}]]
+    return [dict create \
+        freeze_ns        [expr {1e9 * ($freeze - $decide_start)}] \
+        von_mv           [expr {1000.0 * $von}] \
+        reading_mv       [expr {1000.0 * $reading}] \
+        reading_error_mv [expr {1000.0 * ($reading - $von)}]]
 }
 
 proc branch_figures::measure {table settings} {

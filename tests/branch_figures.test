@@ -263,4 +263,71 @@ test trim-bounded {the search stops after its count of runs} -body {
     branch_figures::trim rising_duty 0.35 0.0 1.2 1e-12 4
 } -returnCodes error -match glob -result {*after 4 runs*}
 
+# ---------------------------------------------------------------- bracket
+
+test bracket-around-guess {0.48 +- 0.03 straddles the falling duty's 50% at 0.5} -body {
+    lmap end [branch_figures::bracket falling_duty 0.50 0.48 0.03 0.0 1.2] {format %.2f $end}
+} -result {0.45 0.51}
+
+# Falling duty reaches 50% at 0.5. Both ends of 0.19 to 0.21 read high, so
+# the bracket moves up with widths 0.02, 0.04, 0.08 and 0.16, and 0.35 to 0.51
+# straddles 0.5.
+test bracket-moves-up {a guess far below the answer moves the bracket up} -body {
+    lmap end [branch_figures::bracket falling_duty 0.50 0.2 0.01 0.0 1.2] {format %.2f $end}
+} -result {0.35 0.51}
+
+test bracket-moves-down {a rising duty's guess above 35% moves the bracket down} -body {
+    set ends [branch_figures::bracket rising_duty 0.35 1.1 0.01 0.0 1.2]
+    list [expr {[lindex $ends 0] < 0.775}] [expr {[lindex $ends 1] > 0.775}] \
+        [expr {[lindex $ends 1] - [lindex $ends 0] > 0.02}]
+} -result {1 1 1}
+
+test bracket-limits {a duty out of reach within the limits fails} -body {
+    branch_figures::bracket falling_duty 0.95 0.5 0.01 0.0 1.2
+} -returnCodes error -match glob -result {*one side of 0.95*}
+
+# ---------------------------------------------------------------- decision reading
+# The synthetic run's gate and sw, with hold rising at 15 ns and the held
+# samples constant until 16 ns. sw at the gate's crossing is
+# -0.9 + cos(2 pi 5 ps / 1 ns) = 0.0995 V.
+
+proc reading_run {hold_sw hold_ref {drop {}}} {
+    set pi [expr {acos(-1)}]
+    set table [dict create time {} v(xana.gate) {} v(sw) {} v(xana.hold) {} v(xana.hold_sw) {} v(xana.hold_ref) {}]
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 5e-12}]
+        dict lappend table time $time
+        dict lappend table v(xana.gate) [ramp_square [expr {fmod($time, 1e-9)}] 500e-12]
+        dict lappend table v(sw) [expr {-0.9 + cos(2 * $pi * $time / 1e-9)}]
+        dict lappend table v(xana.hold) [expr {$time < 15e-9 ? 0.0 : 1.2}]
+        dict lappend table v(xana.hold_sw) [expr {$time < 16e-9 ? $hold_sw : 0.5}]
+        dict lappend table v(xana.hold_ref) $hold_ref
+    }
+    foreach name $drop {
+        dict unset table $name
+    }
+    return $table
+}
+
+set reading_settings [dict create prefix xana vdd 1.2 decide_start 12e-9 settle_start 10e-9 \
+    settle_stop 20e-9 target 0.075 ratio 0.25]
+
+test reading-high {a 21.25 mV held difference reads 160 mV at SW, 60.5 mV above Von} -body {
+    set result [branch_figures::decision_reading [reading_run 0.04 0.01875] $reading_settings]
+    lmap name {freeze_ns von_mv reading_mv reading_error_mv} {format %.1f [dict get $result $name]}
+} -result {3.0 99.5 160.0 60.5}
+
+test reading-low {the samples in the other order read -10 mV at SW, 109.5 mV below Von} -body {
+    set result [branch_figures::decision_reading [reading_run 0.01875 0.04] $reading_settings]
+    lmap name {reading_mv reading_error_mv} {format %.1f [dict get $result $name]}
+} -result {-10.0 -109.5}
+
+test reading-no-freeze {a hold that never rises after decide fails} -body {
+    branch_figures::decision_reading [reading_run 0.04 0.01875] [dict replace $reading_settings decide_start 16e-9]
+} -returnCodes error -match glob -result {*no crossing after*}
+
+test reading-missing {a run without the reference's sample fails} -body {
+    branch_figures::decision_reading [reading_run 0.04 0.01875 v(xana.hold_ref)] $reading_settings
+} -returnCodes error -match glob -result {*no column*hold_ref*}
+
 cleanupTests

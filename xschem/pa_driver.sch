@@ -224,17 +224,17 @@ C {lab_pin.sym} 820 2250 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 780 2220 0 0 {name=l143 lab=push}
 C {lab_pin.sym} 820 2220 0 1 {name=l144 lab=vss}
 T {samp_n and strobe} 0 2480 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 2590 0 0 {name=MP18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2590 0 0 {name=MP18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 2620 0 1 {name=l145 lab=samp_n}
 C {lab_pin.sym} 60 2560 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} 20 2590 0 0 {name=l147 lab=gate}
+C {lab_pin.sym} 20 2590 0 0 {name=l147 lab=gate_copy}
 C {lab_pin.sym} 60 2590 0 1 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2590 0 0 {name=MN17 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2560 0 1 {name=l149 lab=samp_n}
 C {lab_pin.sym} 820 2620 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 780 2590 0 0 {name=l151 lab=gate}
+C {lab_pin.sym} 780 2590 0 0 {name=l151 lab=gate_copy}
 C {lab_pin.sym} 820 2590 0 1 {name=l152 lab=vss}
-T {n-heavy inverter on the gate itself: it trips early in the gate's rise, and its strong fall opens the samplers sharply} 870 2540 0 0 0.2 0.2 {}
+T {pull-down only at turn-on: the 2 um pMOS barely fights it, so samp_n falls as soon as gate_copy passes Vt} 870 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2590 0 0 {name=MP19 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2620 0 1 {name=l153 lab=end_n}
 C {lab_pin.sym} 1580 2560 0 1 {name=l154 lab=vdd}
@@ -261,11 +261,11 @@ C {lab_pin.sym} 1580 2820 0 1 {name=l169 lab=strobe_m}
 C {lab_pin.sym} 1580 2760 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 1540 2790 0 0 {name=l171 lab=end}
 C {lab_pin.sym} 1580 2790 0 1 {name=l172 lab=vdd}
-T {strobe while samp_n and end are low, 50 fF of comparator load} 1630 2740 0 0 0.2 0.2 {}
+T {strobe while gate_copy_n and end are low, 50 fF of comparator load} 1630 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 2790 0 0 {name=MP22 l=0.13u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 2820 0 1 {name=l173 lab=strobe}
 C {lab_pin.sym} 2340 2760 0 1 {name=l174 lab=strobe_m}
-C {lab_pin.sym} 2300 2790 0 0 {name=l175 lab=samp_n}
+C {lab_pin.sym} 2300 2790 0 0 {name=l175 lab=gate_copy_n}
 C {lab_pin.sym} 2340 2790 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 2990 0 0 {name=MN20 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 2960 0 1 {name=l177 lab=strobe}
@@ -275,8 +275,36 @@ C {lab_pin.sym} 60 2990 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2990 0 0 {name=MN21 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2960 0 1 {name=l181 lab=strobe}
 C {lab_pin.sym} 820 3020 0 1 {name=l182 lab=vss}
-C {lab_pin.sym} 780 2990 0 0 {name=l183 lab=samp_n}
+C {lab_pin.sym} 780 2990 0 0 {name=l183 lab=gate_copy_n}
 C {lab_pin.sym} 820 2990 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2990 0 0 {name=MP23 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3020 0 1 {name=l187 lab=gate_copy}
+C {lab_pin.sym} 1580 2960 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 1540 2990 0 0 {name=l189 lab=t2}
+C {lab_pin.sym} 1580 2990 0 1 {name=l190 lab=vdd}
+T {copy of the switch gate's rise, set by t2's slow fall as the gate is} 1630 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2990 0 0 {name=MN22 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 2960 0 1 {name=l191 lab=gate_copy}
+C {lab_pin.sym} 2340 3020 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 2300 2990 0 0 {name=l193 lab=t2}
+C {lab_pin.sym} 2340 2990 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3130 0 0 {name=MP25 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 3160 0 1 {name=l195 lab=samp_n}
+C {lab_pin.sym} 60 3100 0 1 {name=l196 lab=vdd}
+C {lab_pin.sym} 20 3130 0 0 {name=l197 lab=t1}
+C {lab_pin.sym} 60 3130 0 1 {name=l198 lab=vdd}
+T {raises samp_n when t1 falls at turn-off; t1 is high through every turn-on} 110 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3130 0 0 {name=MP24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3160 0 1 {name=l199 lab=gate_copy_n}
+C {lab_pin.sym} 820 3100 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 780 3130 0 0 {name=l201 lab=gate_copy}
+C {lab_pin.sym} 820 3130 0 1 {name=l202 lab=vdd}
+T {the strobe's own copy, so its 40 um of gates stay off samp_n} 870 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3130 0 0 {name=MN23 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3100 0 1 {name=l203 lab=gate_copy_n}
+C {lab_pin.sym} 1580 3160 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 1540 3130 0 0 {name=l205 lab=gate_copy}
+C {lab_pin.sym} 1580 3130 0 1 {name=l206 lab=vss}
 T {decoupling} 0 3250 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 40 3360 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=40 spiceprefix=X}
 C {lab_pin.sym} 40 3330 0 1 {name=l185 lab=vdd}

@@ -20,41 +20,41 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CTOP model=cap_cmim w=8.8e-6 l=8.8e-6
 C {lab_pin.sym} 0 370 0 1 {name=l1 lab=sw}
 C {lab_pin.sym} 0 430 0 1 {name=l2 lab=tap}
 T {top of the 1/4 divider, 118 fF} 40 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 400 0 0 {name=CBOT model=cap_cmim w=8.45e-6 l=8.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 400 0 0 {name=CBOT model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 370 0 1 {name=l3 lab=tap}
 C {lab_pin.sym} 360 430 0 1 {name=l4 lab=vss}
-T {111 fF, trimmed at tt with the stage-1 load so that the tap is sw/4 at turn-on; 1 fF here moves the offset by about 1.5 mV at sw} 400 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 400 0 0 {name=RTOP0 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {240 fF, trimmed on the offset bench at tt, where 1 fF here moves the offset by about 1.7 mV at sw} 400 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 400 0 0 {name=RTOP0 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 370 0 1 {name=l5 lab=sw}
 C {lab_pin.sym} 720 430 0 1 {name=l6 lab=r1}
-T {three units against one set the tap mean to sw/4; 2 um wide for a ratio sigma of 0.34%, 2.8 mV at sw} 760 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1080 400 0 0 {name=RTOP1 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {three units against one set the tap mean to sw/4; 4.6 kOhm each, so the mean settles in about 1.6 ns after a code step; 134 um2 each for a ratio sigma of 0.34%} 760 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1080 400 0 0 {name=RTOP1 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l7 lab=r1}
 C {lab_pin.sym} 1080 430 0 1 {name=l8 lab=r2}
-C {sg13g2_pr/rhigh.sym} 1440 400 0 0 {name=RTOP2 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1440 400 0 0 {name=RTOP2 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 370 0 1 {name=l9 lab=r2}
 C {lab_pin.sym} 1440 430 0 1 {name=l10 lab=tap}
-C {sg13g2_pr/rhigh.sym} 1800 400 0 0 {name=RBOT w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 400 0 0 {name=RBOT w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 370 0 1 {name=l11 lab=tap}
 C {lab_pin.sym} 1800 430 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 620 0 0 {name=RREF0 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 620 0 0 {name=RREF0 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 590 0 1 {name=l13 lab=vref}
 C {lab_pin.sym} 0 650 0 1 {name=l14 lab=ref_r1}
-T {same 37.5 kOhm and the same capacitance as the tap, so injection and kickback settle alike on both sides} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 360 620 0 0 {name=RREF1 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same 3.4 kOhm and the same capacitance as the tap, so injection and kickback settle alike on both sides} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 360 620 0 0 {name=RREF1 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 590 0 1 {name=l15 lab=ref_r1}
 C {lab_pin.sym} 360 650 0 1 {name=l16 lab=ref_r2}
-C {sg13g2_pr/rhigh.sym} 720 620 0 0 {name=RREF2 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 620 0 0 {name=RREF2 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 590 0 1 {name=l17 lab=ref_r2}
 C {lab_pin.sym} 720 650 0 1 {name=l18 lab=ref_tap}
-C {sg13g2_pr/rhigh.sym} 1080 620 0 0 {name=RREF3 w=2.0e-6 l=67.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1080 620 0 0 {name=RREF3 w=6.32e-6 l=21.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 590 0 1 {name=l19 lab=vref}
 C {lab_pin.sym} 1080 650 0 1 {name=l20 lab=ref_tap}
 C {sg13g2_pr/cap_cmim.sym} 1440 620 0 0 {name=CRTOP model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 590 0 1 {name=l21 lab=ref_tap}
 C {lab_pin.sym} 1440 650 0 1 {name=l22 lab=vss}
 T {copies of CTOP and CBOT} 1480 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 620 0 0 {name=CRBOT model=cap_cmim w=8.45e-6 l=8.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 620 0 0 {name=CRBOT model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 590 0 1 {name=l23 lab=ref_tap}
 C {lab_pin.sym} 1800 650 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=ISAMPP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 740 1250 0 1 {name=l81 lab=tap}
 C {lab_pin.sym} 700 1280 0 1 {name=l82 lab=samp_n}
 C {lab_pin.sym} 740 1310 0 1 {name=l83 lab=sample_sw}
 C {lab_pin.sym} 740 1280 0 1 {name=l84 lab=vss}
-T {stage 1 on samp_n, tracks in every off-time; four instances average their L errors, C1 settles with 5 ps} 760 1210 0 0 0.2 0.2 {}
+T {stage 1 on samp_n, tracks in every off-time; four instances average their L errors} 760 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1280 0 0 {name=MSN1 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1250 0 1 {name=l85 lab=tap}
 C {lab_pin.sym} 1060 1280 0 1 {name=l86 lab=samp_n}
@@ -224,18 +224,18 @@ C {lab_pin.sym} 380 1910 0 1 {name=l149 lab=sample_ref}
 C {lab_pin.sym} 340 1940 0 1 {name=l150 lab=transfer}
 C {lab_pin.sym} 380 1970 0 1 {name=l151 lab=hold_ref}
 C {lab_pin.sym} 380 1940 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 1940 0 0 {name=CS1 model=cap_cmim w=11.4e-6 l=11.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1940 0 0 {name=CS1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1910 0 1 {name=l153 lab=sample_sw}
 C {lab_pin.sym} 720 1970 0 1 {name=l154 lab=vss}
-T {C1, 197 fF, part of the divider in every off-time} 760 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 1940 0 0 {name=CR1 model=cap_cmim w=11.4e-6 l=11.4e-6 m=1 spiceprefix=X}
+T {C1, 31 fF: small beside the tap's 430 fF, so its lag and release in each cycle barely move the tap's mean} 760 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 1940 0 0 {name=CR1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1910 0 1 {name=l155 lab=sample_ref}
 C {lab_pin.sym} 1080 1970 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1940 0 0 {name=CS2 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1940 0 0 {name=CS2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1910 0 1 {name=l157 lab=hold_sw}
 C {lab_pin.sym} 1440 1970 0 1 {name=l158 lab=vss}
-T {C2, 152 fF against the comparator's kickback; C2/(C1+C2) = 0.43 a cycle} 1480 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1940 0 0 {name=CR2 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
+T {C2, 51 fF beside about 55 fF of comparator input; C1 moves the pair about a fifth of the way each cycle, so a sample follows a code step within the decision's 8 ns} 1480 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1940 0 0 {name=CR2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1910 0 1 {name=l159 lab=hold_ref}
 C {lab_pin.sym} 1800 1970 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=CWSW model=cparasitic C=10f spiceprefix=X}

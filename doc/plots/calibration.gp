@@ -6,7 +6,7 @@ set terminal pngcairo size 640,400 font "sans,9"
 set output out
 set termoption noenhanced
 set datafile commentschars "#"
-set title "Calibration at tt, branch bench of the sign-off run (reset release at 50 ns)"
+set title "Calibration at tt, branch bench (reset release at 30 ns)"
 set grid
 set xlabel "time (ns)"
 set ylabel "Von (mV)"

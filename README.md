@@ -47,18 +47,15 @@ cal_sar has a self-checking bench around the model, a reset test and a run
 through the stock OpenROAD flow (flow/run.sh). Four planted faults stand in the
 sign-off configurations, and doc/datasheet.rst is the datasheet.
 
-The rows below are unmet and stand in `signoff/pending` with their attempts:
+The sensor samples the divider's tap on a 31 fF first stage, and samp_n falls
+from a copy of the switch gate's rise, so the search keeps a code whose Von
+lies within 120 mV at every corner. vb is trimmed on the settled duty of the
+analog branch. The rows below are unmet and stand in `signoff/pending` with
+their attempts:
 
-- Von at slow_hot and slow_cold (+176 and +186 mV). The samplers open 46 to
-  49 ps after the gate's crossing there while SW still falls at 9 to 10 V/ns,
-  so the sensor reads Von low and the search stops one code early (records of
-  attempts, sections 3 and 6.1).
-- Peak Vds on the hv cascode at fast_cold (3.42 V at 254.4 ns), at the first
+- Peak Vds on the hv cascode at fast_cold (3.39 V at 254.4 ns), at the first
   turn-offs after rf_in restarts from a 3 ns stop (records of attempts,
-  sections 4 and 6.2).
-- Sensor and comparator offset: 18 of 20 samples within 60 mV, worst
-  +60.36 mV, set by the latch devices' mismatch (records of attempts, section
-  2.4).
+  sections 4, 6.2 and 8.3).
 - Output power of the drawn core with its wire resistance, 10.999 dBm at
   slow_hot at code 5 (records of attempts, section 6.4).
 
@@ -71,45 +68,49 @@ tt, from `make core CORNER=tt,slow_hot AT=code=6` without and with
 not run: its vb trim alone had not ended after 20 minutes of one core at tt.
 Other open items of the same list: the drawn leaves add about 0.29 pF at SW
 against the plan's 0.1 pF, the lv clamp's gate sits above the lv rating
-against its bulk, the driver's duty tops out 0.5% above 50% at the fast
-corners, the search at 35% duty keeps code 15 at its first decision because
-Von never falls below the target there, and the model's drain efficiency reads
-5 to 7 points high.
+against its bulk, the driver's duty in its fourth cycle tops out 0.4 to 0.7%
+above 50% at the fast corners, samp_n falls 14 to 17 ps after the gate's
+crossing at the slow corners against the plan's 10 ps, the search at 35% duty
+keeps code 15 at its first decision because Von never falls below the target
+there, and the model's drain efficiency reads 5 to 8 points high.
 
 ## Results
 
-The table gives the branch figures at each corner from the sign-off run of CI
-(`make check`, the branch bench, which `make branch CORNER=<corner>` also
-runs), with pa_stack and q_bank extracted with capacitance only. Corners are
-those of the locked limits (vdd 1.08 V at the slow corners and 1.32 V at the
-fast ones, vpa 0.95 and 1.05 V, -40 and 85 C).
+The table gives the branch figures at each corner from the branch bench
+(`make branch CORNER=<corner>`, which the sign-off run of CI also runs), with
+pa_stack and q_bank extracted with capacitance only. Corners are those of the
+locked limits (vdd 1.08 V at the slow corners and 1.32 V at the fast ones,
+vpa 0.95 and 1.05 V, -40 and 85 C) and typical_hot (typical devices, 85 C,
+vdd 1.08 V, vpa 1.0 V).
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output power (dBm) | at least 11 | 12.49 | 11.15 | 11.68 | 12.94 | 13.29 |
-| Drain efficiency (%) | at least 35 | 45.7 | 40.4 | 45.7 | 44.8 | 49.3 |
-| Von (mV) | magnitude at most 120 | +62 | +176 | +186 | +13 | +19 |
-| Calibration time (ns) | at most 300 | 181.4 | 182.3 | 174.4 | 181.3 | 172.0 |
-| Peak Vds, hv devices (V) | at most 3.3 | 3.04 | 2.53 | 2.70 | 3.22 | 3.42 |
-| Peak Vds, lv switch (V) | at most 1.3 | 0.65 | 0.64 | 0.63 | 0.68 | 0.68 |
-| Calibrated code | 4 to 11 at tt | 5 | 5 | 6 | 5 | 6 |
-| Code margin | at least 1 | 5 | 5 | 6 | 5 | 6 |
-| Total supply power (mW) | at most 70 at tt | 66.7 | 53.5 | 53.6 | 79.9 | 78.7 |
-| PAE (%, stretch) | 40 at tt | 26.6 | 24.3 | 27.4 | 24.6 | 27.1 |
-| vb trim runs | none | 13 | 10 | 12 | 16 | 16 |
+| Figure | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | typical_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Output power (dBm) | at least 11 | 12.47 | 11.18 | 11.78 | 13.01 | 13.28 | 12.05 |
+| Drain efficiency (%) | at least 35 | 45.6 | 39.6 | 44.9 | 44.2 | 49.1 | 41.3 |
+| Von (mV) | magnitude at most 120 | +11 | +36 | -5 | -49 | -8 | -15 |
+| Calibration time (ns) | at most 300 | 181.4 | 200.2 | 181.6 | 197.8 | 172.0 | 198.6 |
+| Peak Vds, hv devices (V) | at most 3.3 | 2.99 | 2.67 | 2.77 | 3.26 | 3.39 | 2.86 |
+| Peak Vds, lv switch (V) | at most 1.3 | 0.65 | 0.64 | 0.64 | 0.68 | 0.68 | 0.65 |
+| Calibrated code | 4 to 11 at tt | 5 | 4 | 5 | 4 | 6 | 4 |
+| Code margin | at least 1 | 5 | 4 | 5 | 4 | 6 | 4 |
+| Total supply power (mW) | at most 70 at tt | 66.8 | 54.7 | 54.9 | 81.3 | 79.1 | 61.7 |
+| PAE (%, stretch) | 40 at tt | 26.4 | 24.0 | 27.4 | 24.6 | 26.9 | 26.0 |
+| Gate duty in the window (%) | 50.0 trimmed | 50.04 | 49.81 | 49.84 | 49.92 | 49.98 | 49.83 |
+| samp_n after the gate's crossing (ps) | plan: 10 | 8.4 | 13.9 | 17.0 | 3.0 | 5.6 | 9.6 |
+| vb trim runs, first guess and settled | none | 14, 6 | 11, 4 | 11, 4 | 15, 5 | 15, 7 | 14, 5 |
 
 Other figures, each from the named run:
 
 | Figure | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- |
-| q at code 0 | at least 1.30 | 1.440 | extracted | `make qsweep CORNER=tt` |
+| q at code 0 | at least 1.30 | 1.439 | extracted | `make qsweep CORNER=tt` |
 | q at code 15 | at most 1.05 | 1.019 | extracted | `make qsweep CORNER=tt` |
-| Capacitance at SW, code 0 | plan: 0.1 pF for layout | 2.596 pF against 2.310 pF, so the layout adds 286 fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
-| Sensor and comparator offset | at most 60 mV in 20 samples at tt | 18 of 20 within, worst 60.36 mV | schematic | `make offset CORNER=tt` |
-| Drain efficiency at 35% duty (stretch) | 30% | 48.5% at tt, 39.0 to 51.9% over the corners | extracted | `make duty35 CORNER=<corner>` |
+| Capacitance at SW, code 0 | plan: 0.1 pF for layout | 2.602 pF against 2.315 pF, so the layout adds 286 fF | extracted and schematic | `make qsweep CORNER=tt`, and with `SCHEMATIC=1` |
+| Sensor and comparator offset | at most 60 mV in 20 samples at tt | 20 of 20 within, worst -44.8 mV | schematic | `make offset CORNER=tt` |
+| Drain efficiency at 35% duty (stretch) | 30% | 48.3% at tt, 38.5 to 51.7% over the corners | extracted | `make duty35 CORNER=<corner>` |
 | Drawn core output power, bench drives, code 5 | at least 11 dBm | 12.03 dBm at tt; 10.999, 11.48, 12.49 and 12.88 dBm at slow_hot, slow_cold, fast_hot and fast_cold, so missed at slow_hot | extracted with wire resistance | `make core CORNER=<corner> CONFIG=signoff/flume_tank_core.toml` |
 | Area | none | pa_stack 50,345 um2, q_bank 52,006 um2 | drawn | `make check` |
-| Model against transistors, output power at code 5 | at most 1.0 dB | 0.32 dB at tt, 0.14 to 0.42 dB over the corners | model and extracted | `make model CORNER=<corner>` |
+| Model against transistors, output power at code 5 | at most 1.0 dB | 0.32 dB at tt, 0.14 to 0.43 dB over the corners | model and extracted | `make model CORNER=<corner>` |
 | cal_sar's bench around the model | no failure | 0 of 70 cases, every search within one code of the model's crossing (all 70 at it), at most 182.8 ns | model and RTL | `make sar-bench` |
 | Unknown outputs after reset and through a search | none | 0 | RTL in Icarus | `make sar-reset` |
 | cal_sar through the OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.834 ns (slow), 0.074 ns (fast), 108 cells | gate level | `make sar-flow` |
@@ -119,19 +120,20 @@ The model's own figures are those of the model bench and of
 and Von computed by model/flume_tank_model.sv from parameters of block runs.
 Every other figure of this page comes from transistors. The table gives the
 model bench at code 5, the model against one fixed-code transistor run of the
-whole analog branch, at the vb trimmed to 50% (sign-off run).
+whole analog branch, at the vb of its own trim on the driver alone
+(`make model CORNER=<corner>`).
 
-| Figure at code 5 | tt | slow_hot | slow_cold | fast_hot | fast_cold |
-| --- | --- | --- | --- | --- | --- |
-| Model Pout (dBm) | 12.70 | 11.60 | 12.16 | 13.13 | 13.53 |
-| Transistor Pout (dBm) | 12.39 | 11.18 | 11.81 | 12.94 | 13.39 |
-| Error (dB), row at most 1.0 | 0.32 | 0.42 | 0.35 | 0.19 | 0.14 |
-| Model DE (%) | 50.7 | 47.0 | 50.4 | 50.1 | 52.9 |
-| Transistor DE (%) | 43.5 | 41.3 | 45.6 | 44.0 | 48.1 |
-| Model Von (mV) | +8 | +65 | -20 | +31 | -52 |
-| Transistor Von (mV) | +97 | +189 | +38 | +66 | -23 |
+| Figure at code 5 | tt | slow_hot | slow_cold | fast_hot | fast_cold | typical_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Model Pout (dBm) | 12.70 | 11.61 | 12.16 | 13.12 | 13.52 | 12.31 |
+| Transistor Pout (dBm) | 12.38 | 11.17 | 11.79 | 12.94 | 13.38 | 11.90 |
+| Error (dB), row at most 1.0 | 0.32 | 0.43 | 0.37 | 0.19 | 0.14 | 0.41 |
+| Model DE (%) | 50.5 | 46.9 | 50.3 | 50.0 | 52.7 | 48.1 |
+| Transistor DE (%) | 43.5 | 41.4 | 45.7 | 43.9 | 48.0 | 40.4 |
+| Model Von (mV) | +10 | +65 | -20 | +35 | -48 | +62 |
+| Transistor Von (mV) | +94 | +197 | +40 | +65 | -23 | +133 |
 
-The model's efficiency reads 5 to 7 points high, and its Von rises more
+The model's efficiency reads 5 to 8 points high, and its Von rises more
 slowly with the code than the transistors', so its crossing at tt sits at
 code 6 against their 4 (records of attempts, section 7.4).
 
@@ -167,8 +169,10 @@ tt): `qsweep`, `offset`, `core`, `duty35`, `code-step`, `driver-duty`,
 `strobe-phase`, `branch-rf-late` and `branch-rf-mid` (rf_in starting 150 ns
 after reset release, or between the first two decisions),
 `branch-offset-high` and `branch-offset-low` (the offset bench's worst sample
-of each sign applied as a vref shift), and `code-sweep` (with `LFEED`,
-`XEXCESS`, `DUTIES` and `CODES`). A deck's parameter goes through `AT`, for
+of each sign applied as a vref shift), `code-sweep` (with `LFEED`,
+`XEXCESS`, `DUTIES` and `CODES`) and `sensor-reading` (the comparator's
+reading of Von at a decision after a step down to each of `CODES`, default
+5). `CORNER` may also be typical_hot. A deck's parameter goes through `AT`, for
 example `make core CORNER=slow_hot AT=code=0,1,2,3`. `SCHEMATIC=1` simulates
 the schematics of the drawn leaves, and
 `CONFIG=signoff/flume_tank_core.toml` runs a bench of the drawn core's
@@ -220,7 +224,7 @@ fingers, each a transistor of its own in the extracted netlist.
 | rtl/ | cal_sar.sv, the calibration search |
 | benches/ | plain ngspice decks: qsweep, core, code_step, offset, strobe_phase, driver_duty; crossings.toml for the crossing corners |
 | model/ | flume_tank_model.sv, the real-number model, and model_points.sv, its Icarus driver |
-| scripts/ | Tcl benches and measurements: branch, code_sweep, model, model_sweep, sar_bench, waves, branch_figures, sweep_table and cal_trace (plot tables) |
+| scripts/ | Tcl benches and measurements: branch, code_sweep, sensor_reading, model, model_sweep, sar_bench, waves, branch_figures, sweep_table and cal_trace (plot tables) |
 | tests/ | tcltest tests of the measurements; cases/ holds their inputs and the model's parameter files, logic/ the reset test and cal_sar's bench, faults/ the planted faults |
 | flow/ | cal_sar through the stock OpenROAD flow: run.sh, config.mk, the SDC and the flow's hooks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
