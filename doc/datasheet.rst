@@ -47,9 +47,10 @@ The blocks are listed below.
    * - pa_driver
      - schematic
      - Input buffer, current-starved duty stage set by vb, taper to the switch
-       gate, a one-shot that bounds every on-time to 0.55 of the period, the
-       cascode gate's drive (cas_drive), the sampler's samp_n, which falls
-       from a copy of the switch gate's rise, and the comparator's strobe
+       gate, a one-shot that bounds every on-time to 0.55 of the period with
+       vb trimmed, the cascode gate's drive (cas_drive), the sampler's samp_n,
+       which falls from a copy of the switch gate's rise, and the
+       comparator's strobe
    * - pa_stack
      - drawn
      - lv switch 28 x 50 um, hv cascode 52 x 50 um, 29.7 pF coupling
@@ -101,7 +102,7 @@ conditions in section 3.
    * - vb
      - input
      - Duty control of the driver, 0 to vdd; trimmed to 50.0% (or 35%) at
-       the switch gate
+       the switch gate at the operating temperature (section 7)
    * - vcas
      - input
      - 1.5 V bias of the cascode gate, the clamp's reference and the bank
@@ -185,8 +186,17 @@ ranges that the other five corners do not cover.
      - 1.00
      - 85
 
-RF must run for 20 ns before reset is released. With rf_in static at either
-level the driver holds the switch off.
+At power-up the clamp's reference inside pa_stack settles through its 160 ns
+filter to 0.96 vcas (about 1.43 V). rf_in may start 2 us after vcas and vdd
+are up, and rst_n is released at least 20 ns after rf_in starts. RF that
+starts sooner meets a cascode gate whose low level is still pulled down by
+the unsettled reference, and the hv cascode then breaks the 3.3 V row at the
+fast corners. With every supply ramped from 0 V in 1 ns and rf_in starting
+0.5 ns later at code 1111, the reference is still near 0.70 V after 40 ns and
+the cascode peaks at 3.53 V at fast_hot and 3.78 V at fast_cold, against at
+most 2.93 V with 2 us ramps and RF after them (power-up runs of the branch
+deck, made outside the benches). With rf_in static at either level the
+driver holds the switch off.
 
 4 Results
 =========
@@ -197,6 +207,8 @@ the branch bench (``make branch CORNER=<corner>``, which the sign-off run of
 their layouts extracted with capacitance only, and the other blocks as
 schematic transistors, with cal_sar in Icarus through ngspice's d_cosim.
 Figures marked with an asterisk miss their limit and are listed in section 11.
+Von is v(sw) at the switch gate's rising crossing of vdd/2, averaged over the
+measuring window from 235 to 250 ns, as the branch bench takes it.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +489,18 @@ duty that the gate then has in its measuring window. At 50% duty with pol
 low, Von rises with the code, and the search keeps the first code whose Von
 is at or below the target. At 35% duty the bank is searched again with pol
 high.
+
+The trim and the searched code hold only at the temperature where they were
+made, because at a fixed vb the duty moves with temperature. Trimmed to 50%
+at -40 C the driver runs at 38.0% at 85 C at the slow corner and at 34.7% at
+the fast corner, and trimmed at 27 C it runs at 40.6% at 85 C at tt. vb must
+therefore be trimmed at the operating temperature, and trimmed again, with
+the search rerun by a reset, after the die temperature moves. A vb and code
+kept from another temperature fail the rows. Kept from a start-up at
+slow_cold with the die at slow_hot, output power falls to 9.47 dBm, and kept
+from slow_hot and run at slow_cold, Von is +408 mV (branch runs with vb and
+the code held from the other corner, made outside the benches).
+
 The table gives the branch at 35% duty with pol high, searched again from
 reset (``make duty35 CORNER=<corner>``, the duty35 bench that the sign-off run
 also runs, extracted).
@@ -727,7 +751,7 @@ each round (design review, sections 2 to 6).
      - V1 (peak Vds at fast_cold), V2 (untrimmed on-time when rf_in stops
        high), V4 (CPU time of the branch)
    * - Drawn core
-     - L1 and L2, and R1 to R3, V1 and S3 rerun
+     - L1 to L3, and R1 to R3, V1 and S3 rerun
      - R2 (slow_hot output power with wire resistance), L1 (the branch not
        run with wire resistance), V1
 

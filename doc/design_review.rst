@@ -411,6 +411,13 @@ runs.
      - Settled trim, 31 fF first stage, samp_n from a gate copy
      - branch: Von within 120 mV at every corner (records of attempts,
        section 8)
+   * - L3
+     - Early RF, before the clamp's reference settles, puts 3.78 V on the hv
+       cascode
+     - major
+     - rf_in starts 2 us after vcas and vdd (datasheet)
+     - Power-up runs outside the benches: 3.78 V with 1 ns ramps, 2.93 V
+       with 2 us
 
 7 Runs of the model and the logic
 =================================
