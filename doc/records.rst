@@ -543,7 +543,9 @@ the comparator's trip point at SW by the same amount
      - 3.44
 
 With the positive offset the search at slow_hot stops one code higher and Von
-doubles. Output power and efficiency stay inside their rows in every run. At
+doubles. The two benches now apply the worst samples of the current sensor
+(+35.37 and -44.82 mV, again seeds 9 and 17, records of attempts, section
+8.3), so they no longer rerun this table. Output power and efficiency stay inside their rows in every run. At
 fast_cold neither offset moves the result.
 
 6.4 Output power of the drawn core with wire resistance
